@@ -1,0 +1,32 @@
+GERCAP power testbench
+.include $ROOT/spice/csa_core.spice
+.include $ROOT/spice/pz_array.spice
+.include $ROOT/spice/gercap_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* idle channel at N = 40, ibias drawn from vdd
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+xdut vdd 0 in out pz ibias en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
++ en25 en26 en27 en28 en29 gercap_analog
+xcode en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
++ en25 en26 en27 en28 en29 vdd 0 thermometer npz=40
+xdetector in 0 apd_detector cdet=3.7p idark=35n
+xload pz 0 pz_load
+
+* average the supply current after settling
+.csparam idark_used=35n
+.control
+set num_threads=1
+let idark_na = idark_used * 1e9
+print idark_na
+save i(vdd) v(vdd)
+tran 5n 2u 0 10n
+let supply_power = -v(vdd) * i(vdd)
+meas tran power_avg avg supply_power from=1u to=2u
+let power_mw = power_avg * 1000
+print power_mw
+.endc
+.end

@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# Decoder logic testbench
+set -euo pipefail
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+build="$root/build/logic"
+log="$build/pz_decoder_tb.log"
+mkdir -p "$build"
+
+# Compile the testbench
+echo "compiling pz_decoder_tb"
+iverilog -g2012 -Wall -o "$build/pz_decoder_tb.vvp" \
+    "$root/rtl/pz_decoder.sv" "$root/tb/pz_decoder_tb.sv"
+
+# Run the simulation
+echo "running pz_decoder_tb"
+vvp -n "$build/pz_decoder_tb.vvp" | tee "$log"
+
+# Require both figure lines
+for figure in failures unknown_outputs; do
+    if ! grep -Eq "^$figure = [0-9]+$" "$log"; then
+        echo "error: no '$figure' line in the simulation output" >&2
+        exit 1
+    fi
+done
