@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that went into the circuit, bench or measurement.
+
+## ENC of 1340 e- in the first noise run
+
+The first prototype gave 1340 e- at the typical corner. The cascode gate line vcas came straight from its replica stack, and the noise of that stack reached X through M4 and the output resistance at D1. The fix was an rppd and cap_cmim filter on vcas (500 kOhm and 8 pF), like the ones on vbp2 and vbp3, and a third on vbn6, whose diode noise reached out through the 15 times larger M6.
+
+## Feedback transistor that barely conducted
+
+Mf was first drawn at L = 1 um. In this PDK the PMOS threshold rises with channel length above about 0.3 um, and a W/L of 50 at L = 1 um carried only 12 nA at a source-gate voltage of 0.33 V. vgf would have had to go below ground at 60 nA. Mf is now 60/0.3 um (W/L 200), the length at which the PMOS threshold is lowest, and vgf sits between 0.14 and 0.20 V at the typical corner.
+
+## Long current sources out of headroom
+
+M2 and M3 were tried at L = 3 um to lower their noise. Their source-gate voltage rose to 1.08 V, and the bias mirrors no longer delivered 0.7 and 0.3 mA. Both stay at L = 1 um.
+
+## Servo target 40 mV off
+
+The replica that sets vref was first a 6/0.5 um device at 10 uA, while M1's 20 um fingers carry 33 uA each. The narrow device settled 40 mV higher, and Mf ran at 84 mV instead of 45 mV. The replica is now one M1 finger (20/0.5 um) at 30 uA.
+
+## Shot-noise element 9% too noisy
+
+A noisy resistor with the instance parameter temp was tried for the dark current's shot noise. ngspice did not take that temperature as absolute, and the noise density came out 4.4% high. The APD model now forces the dark current through a diode, whose shot noise is 2qI at any temperature, and couples the noise current into the input through 1 uF.
+
+## ENC inflated by the servo
+
+The first ENC script referred the output noise to the input frequency by frequency. Below the servo's 30 kHz crossover the transimpedance falls, so noise there was divided by a small number and counted in full. The estimate is now normalised by the charge gain at the shaper's centre frequency, as a real shaper would see the signal.
+
+## Charge ratio of 0.90 at N = 40
+
+The decoder's enables rise 2 ns into the transient, because d_cosim does not act at the operating point. The 30 units it switches in disturb out and the servo, and the pz current was still drifting by 0.08 uA/us when the pulse came at 600 ns. The channel bench now injects at 1.2 us and takes the charge above a baseline fitted with its slope over the 200 ns before the pulse. The ratio at N = 40 went from 0.90 to 0.96.
+
+## No loop crossover found
+
+The loop bench opens the CSA loop between the follower and the feedback unit, but the servo still closes a path through Mf's gate. Below about 100 kHz it holds the loop gain under 1, and the first loop-gain script failed because |T| started below 1. The script now takes the first fall through 1 and follows the phase from the peak of |T|.
+
+## Netlists missing every device
+
+xschem wrote netlists with every kit device marked missing when the environment set PDK to another kit. The Makefile sets PDK itself.
