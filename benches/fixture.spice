@@ -84,3 +84,9 @@ e27 en27 vss vdd vss {27 < count}
 e28 en28 vss vdd vss {28 < count}
 e29 en29 vss vdd vss {29 < count}
 .ends thermometer
+
+* lowest load the port table allows, 50 Ohm of rppd
+* It stands for a virtual-ground shaper input behind its input resistance.
+.subckt pz_low_load pz vss
+xload pz vss vss rppd w=20e-6 l=3.5e-6 b=0 m=1
+.ends pz_low_load

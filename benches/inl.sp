@@ -1,36 +1,7 @@
 GERCAP linearity testbench
-.include $ROOT/spice/csa_core.spice
-.include $ROOT/spice/pz_array.spice
-.include $ROOT/spice/gercap_analog.spice
-.include $ROOT/benches/fixture.spice
+.param npz_used={npz}
+.include $ROOT/benches/inl_channel.spice
 
-* N from the row
-vdd vdd 0 {vdd}
-ibias vdd ibias 10u
-xdut vdd 0 in out pz ibias en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
-+ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
-+ en25 en26 en27 en28 en29 gercap_analog
-xcode en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
-+ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
-+ en25 en26 en27 en28 en29 vdd 0 thermometer npz={npz}
-xdetector in 0 apd_detector cdet=3.7p idark=35n
+* pz into 2 kOhm, N from the row
 xload pz 0 pz_load
-
-* 5, 10, 20, 50, 100 and 150 fC, 2 us apart, through 1 pF and 50 Ohm
-* The pulses share one staircase source. Each step of -q/1p injects q.
-vtrain train 0 pwl(0 0 0.1u 0 0.101u -5m 2.1u -5m 2.101u -15m
-+ 4.1u -15m 4.101u -35m 6.1u -35m 6.101u -85m 8.1u -85m 8.101u -185m
-+ 10.1u -185m 10.101u -335m)
-rsource train drive 50
-cinject drive in 1p
-
-.csparam idark_used=35n
-.control
-set num_threads=1
-let idark_na = idark_used * 1e9
-print idark_na
-save v(pz)
-tran 2n 12u 0 5n
-wrdata pz.dat v(pz)
-.endc
 .end

@@ -1,29 +1,7 @@
 GERCAP rise-time testbench
-.include $ROOT/spice/csa_core.spice
-.include $ROOT/spice/pz_array.spice
-.include $ROOT/spice/gercap_analog.spice
-.include $ROOT/benches/fixture.spice
+.param npz_used=40
+.include $ROOT/benches/rise_channel.spice
 
-* 50 fC into the channel at N = 40
-vdd vdd 0 {vdd}
-ibias vdd ibias 10u
-xdut vdd 0 in out pz ibias en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
-+ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
-+ en25 en26 en27 en28 en29 gercap_analog
-xcode en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
-+ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
-+ en25 en26 en27 en28 en29 vdd 0 thermometer npz=40
-xdetector in 0 apd_detector cdet=3.7p idark=35n
-xinjector in 0 injector q=50f t0=20n
+* pz into 2 kOhm, N = 40
 xload pz 0 pz_load
-
-.csparam idark_used=35n
-.control
-set num_threads=1
-let idark_na = idark_used * 1e9
-print idark_na
-save v(out)
-tran 0.2n 320n 0 0.5n
-wrdata out.dat v(out)
-.endc
 .end

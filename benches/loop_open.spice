@@ -1,0 +1,45 @@
+* Opened CSA loop
+.include $ROOT/spice/pz_array.spice
+.include $ROOT/benches/fixture.spice
+
+* channel built from its blocks, opened between follower and feedback unit
+* The follower drives a, the feedback unit hangs on b. Everything else that
+* out loads stays on the follower side.
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+xbias vdd 0 ibias vbp2 vbp3 vcas vbn6 vref vbp csa_bias
+xamp vdd 0 in x vbp2 vbp3 vcas csa_amp
+xfollower vdd 0 x a vbn6 csa_follower
+xfeedback b in vgf mf_unit
+xservo vdd 0 a vref vgf vbp dark_servo
+xarray vdd 0 a vgf pz en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
++ en25 en26 en27 en28 en29 pz_array
+xcode en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
++ en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
++ en25 en26 en27 en28 en29 vdd 0 thermometer npz={npz_used}
+
+* estimated wire loads as in csa_core and gercap_analog
+cwire_in in 0 0.2p
+cwire_x x 0 0.1p
+cwire_a a 0 0.3p
+cwire_vgf vgf 0 0.5p
+
+* detector without the injection capacitor, the worst case
+xdetector in 0 apd_detector cdet={cdet_used} idark=35n
+
+* double injection at the break
+.param inject_v=1 inject_i=0
+vinject b a dc 0 ac {inject_v}
+iinject 0 a dc 0 ac {inject_i}
+
+.control
+set num_threads=1
+ac dec 40 10k 1g
+wrdata tian_v.dat v(a) v(b)
+alterparam inject_v=0
+alterparam inject_i=1
+reset
+ac dec 40 10k 1g
+wrdata tian_i.dat i(vinject)
+.endc

@@ -1,0 +1,7 @@
+GERCAP rise-time testbench at the lowest pz load
+.param npz_used=40
+.include $ROOT/benches/rise_channel.spice
+
+* pz into 50 Ohm, N = 40
+xload pz 0 pz_low_load
+.end
