@@ -185,6 +185,34 @@ def delivered_charge(t, current, t0, window, drift_span=None):
     return charge
 
 
+def shaped_peak(t, current, t0, window, tau, drift_span=None, step=0.02e-9):
+    # Pass the baseline-free output current through a CR-RC shaper whose
+    # response to a charge q is q (t / tau) exp(-t / tau), peaking at q/e.
+    if tau <= 0:
+        raise MeasureError(f"shaping time must be positive, got {tau!r}")
+    if drift_span is None:
+        level, _spread = baseline(t, current, t0)
+        slope = 0.0
+    else:
+        level, slope = drifting_baseline(t, current, t0, drift_span)
+    start = t0 - CHARGE_LEAD
+    stop = t0 + window
+    check_span(t, start, stop, "shaping window")
+    if window < 4 * tau:
+        raise MeasureError(f"shaping window {window * 1e9:.4g} ns is shorter than 4 tau")
+    grid = np.arange(start, stop, step)
+    signal = np.interp(grid, t, current) - level - slope * (grid - t0)
+    lag = np.arange(grid.size) * step
+    response = lag / tau * np.exp(-lag / tau)
+    size = 1 << int(np.ceil(np.log2(2 * grid.size)))
+    shaped = np.fft.irfft(np.fft.rfft(signal, size) * np.fft.rfft(response, size), size)
+    shaped = shaped[:grid.size] * step
+    index = int(np.argmax(shaped))
+    if shaped[index] <= 0 or index == grid.size - 1:
+        raise MeasureError("the shaped output has no positive peak inside the window")
+    return float(shaped[index] * math.e), float(grid[index] - t0)
+
+
 def settle_time(t, v, tol, final_window):
     if tol <= 0 or final_window <= 0:
         raise MeasureError("tolerance and final window must be positive")
@@ -292,8 +320,14 @@ def command_charge(args):
         raise MeasureError("unit count and injected charge must be positive")
     t, current = load_single(args.file)
     charge = delivered_charge(t, current, args.t0, args.window, args.drift)
-    return [report("charge_ratio", charge / (args.units * args.charge)),
-            report("charge_fc", charge * 1e15)]
+    figures = [report("charge_ratio", charge / (args.units * args.charge)),
+               report("charge_fc", charge * 1e15)]
+    if args.shaper is not None:
+        # the peak is given as the charge an ideal impulse would need for it
+        peak, peaking = shaped_peak(t, current, args.t0, args.window, args.shaper, args.drift)
+        figures += [report("shaped_ratio", peak / (args.units * args.charge)),
+                    report("peaking_ns", peaking * 1e9)]
+    return figures
 
 
 def command_settle(args):
@@ -376,6 +410,8 @@ def build_parser():
     charge.add_argument("--charge", type=quantity, required=True)
     charge.add_argument("--drift", type=quantity, default=None,
                         help="fit a sloped baseline over this span before t0")
+    charge.add_argument("--shaper", type=quantity, default=None,
+                        help="also report the peak after a CR-RC shaper of this time constant")
     charge.set_defaults(handler=command_charge)
 
     settle = commands.add_parser("settle", help="latest settling time over several files")

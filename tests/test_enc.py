@@ -1,5 +1,6 @@
 """ENC estimate tests"""
 
+import functools
 import importlib.util
 import math
 import os
@@ -9,6 +10,10 @@ import sys
 
 import numpy as np
 import pytest
+
+# Charges and times in SI units are far below pytest's default absolute
+# tolerance of 1e-12, so every comparison here is relative unless it says.
+approx = functools.partial(pytest.approx, abs=0)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "enc.py"
@@ -87,7 +92,7 @@ def test_white_current_noise():
     result = enc.enc_electrons(freq, onoise, zt_grid(), csa_zt(zt_grid()))
     expected = white_current_enc(density, TAU)
     print(f"white current noise: {result:.4f} e, expected {expected:.4f} e")
-    assert result == pytest.approx(expected, rel=0.01)
+    assert result == approx(expected, rel=0.01)
 
 
 def test_white_output_voltage_noise():
@@ -98,7 +103,7 @@ def test_white_output_voltage_noise():
     expected = math.sqrt(math.e**2 * FEEDBACK_CAP**2 * voltage_density**2
                          / (8.0 * TAU)) / CHARGE
     print(f"white output noise: {result:.4f} e, expected {expected:.4f} e")
-    assert result == pytest.approx(expected, rel=0.01)
+    assert result == approx(expected, rel=0.01)
 
 
 def test_servo_leaves_band_alone():
@@ -110,7 +115,7 @@ def test_servo_leaves_band_alone():
     plain = enc.enc_electrons(freq, onoise, zt_grid(), csa_zt(zt_grid()))
     served = enc.enc_electrons(freq, onoise, zt_grid(), servo_zt(zt_grid()))
     print(f"with and without servo: {served:.3f} e, {plain:.3f} e")
-    assert served == pytest.approx(plain, rel=0.002)
+    assert served == approx(plain, rel=0.002)
 
 
 def test_shot_noise_35na():
@@ -119,7 +124,7 @@ def test_shot_noise_35na():
     onoise = np.sqrt(density) * csa_zt(freq)
     result = enc.enc_electrons(freq, onoise, zt_grid(), csa_zt(zt_grid()))
     print(f"35 nA shot noise: {result:.2f} e")
-    assert result == pytest.approx(142.0, rel=0.02)
+    assert result == approx(142.0, rel=0.02)
 
 
 def test_unequal_constants():
@@ -130,8 +135,8 @@ def test_unequal_constants():
                                tau_cr=20e-9, tau_rc=80e-9)
     expected = time_domain_enc(density, 20e-9, 80e-9)
     print(f"20 ns / 80 ns: {result:.4f} e, expected {expected:.4f} e")
-    assert result == pytest.approx(expected, rel=0.01)
-    assert expected != pytest.approx(white_current_enc(density, TAU), rel=0.05)
+    assert result == approx(expected, rel=0.01)
+    assert expected != approx(white_current_enc(density, TAU), rel=0.05)
 
 
 def test_swapped_constants():
@@ -145,22 +150,22 @@ def test_swapped_constants():
         expected_peak = tau_cr / (tau_cr - tau_rc) * (
             math.exp(-peak_time / tau_cr) - math.exp(-peak_time / tau_rc))
         print(f"peak for tau_cr {tau_cr:g}: {found_peak:.6f} at {found_time:.4g} s")
-        assert found_time == pytest.approx(peak_time, rel=1e-4)
-        assert found_peak == pytest.approx(expected_peak, rel=1e-6)
+        assert found_time == approx(peak_time, rel=1e-4)
+        assert found_peak == approx(expected_peak, rel=1e-6)
 
         freq = np.logspace(1, 11, 2001)
         weight = enc.integrate_loglog(freq, enc.shaper_gain_squared(freq, tau_cr, tau_rc))
         expected_weight = tau_cr**2 / (4.0 * (tau_cr + tau_rc))
-        assert weight == pytest.approx(expected_weight, rel=1e-3)
+        assert weight == approx(expected_weight, rel=1e-3)
 
-    assert enc.shaper_peak(fast, slow)[1] != pytest.approx(
+    assert enc.shaper_peak(fast, slow)[1] != approx(
         enc.shaper_peak(slow, fast)[1], rel=0.1)
 
 
 def test_equal_constants_peak():
     time, peak = enc.shaper_peak(TAU, TAU)
-    assert time == pytest.approx(TAU, rel=1e-4)
-    assert peak == pytest.approx(1.0 / math.e, rel=1e-9)
+    assert time == approx(TAU, rel=1e-4)
+    assert peak == approx(1.0 / math.e, rel=1e-9)
 
 
 # command line
@@ -177,7 +182,7 @@ def test_cli_good_files(tmp_path):
     assert len(lines) == 1
     name, value = lines[0].split(" = ")
     assert name == "enc_e"
-    assert float(value) == pytest.approx(white_current_enc(density, TAU), rel=0.01)
+    assert float(value) == approx(white_current_enc(density, TAU), rel=0.01)
 
 
 def test_cli_reads_signoff_dir(tmp_path):

@@ -1,5 +1,6 @@
 """Loop gain measurement tests"""
 
+import functools
 import math
 import os
 import re
@@ -15,6 +16,10 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import loopgain  # noqa: E402
+
+# Charges and times in SI units are far below pytest's default absolute
+# tolerance of 1e-12, so every comparison here is relative unless it says.
+approx = functools.partial(pytest.approx, abs=0)
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -94,7 +99,7 @@ def test_divider_loop_at_1mhz():
     freq = np.array([1e6])
     gain, load, expected = divider_loop(freq)
     measured = loopgain.tian_loop_gain(*tian_runs(gain, 1e3, load))
-    assert measured[0] == pytest.approx(expected[0], rel=1e-9)
+    assert measured[0] == approx(expected[0], rel=1e-9)
 
     # check the loading correction matters
     v_a, v_b, _ = tian_runs(gain, 1e3, load)
@@ -116,9 +121,9 @@ def test_divider_loop_cli(tmp_path):
 
     values = figures(run_loopgain(folder=tmp_path))
     assert set(values) == {"pm_deg", "fc_mhz", "gain_db"}
-    assert values["pm_deg"] == pytest.approx(margin, abs=0.05)
-    assert values["fc_mhz"] == pytest.approx(crossover / 1e6, rel=5e-3)
-    assert values["gain_db"] == pytest.approx(20 * math.log10(dc_gain), abs=1e-3)
+    assert values["pm_deg"] == approx(margin, abs=0.05)
+    assert values["fc_mhz"] == approx(crossover / 1e6, rel=5e-3)
+    assert values["gain_db"] == approx(20 * math.log10(dc_gain), abs=1e-3)
 
 
 # Two-pole loop with a known margin
@@ -139,9 +144,9 @@ def test_two_pole_margin(tmp_path, second):
     crossover, margin = two_pole_answer(1000, 10e3, second)
 
     values = figures(run_loopgain("--voltage", voltage, "--current", current))
-    assert values["pm_deg"] == pytest.approx(margin, abs=0.2)
-    assert values["fc_mhz"] == pytest.approx(crossover / 1e6, rel=1e-2)
-    assert values["gain_db"] == pytest.approx(60, abs=1e-2)
+    assert values["pm_deg"] == approx(margin, abs=0.2)
+    assert values["fc_mhz"] == approx(crossover / 1e6, rel=1e-2)
+    assert values["gain_db"] == approx(60, abs=1e-2)
 
 
 def test_margin_past_minus_180_is_negative():
@@ -158,8 +163,8 @@ def test_margin_past_minus_180_is_negative():
         low, high = (middle, high) if size > 1 else (low, middle)
     expected = 180 - math.degrees(math.atan(low / 10e3) + 2 * math.atan(low / 2e6))
     assert expected < 0
-    assert result["pm"] == pytest.approx(expected, abs=0.2)
-    assert result["fc"] == pytest.approx(low, rel=1e-2)
+    assert result["pm"] == approx(expected, abs=0.2)
+    assert result["fc"] == approx(low, rel=1e-2)
 
 
 # Crossings
@@ -184,13 +189,13 @@ def test_second_crossing_uses_first(tmp_path):
     loop = size * np.exp(1j * phase)
     result = loopgain.margin(freq, loop)
     share = math.log(3) / math.log(6)
-    assert result["fc"] == pytest.approx(10 ** (4 + share), rel=1e-9)
-    assert result["pm"] == pytest.approx(180 - 60 - 40 * share, abs=1e-9)
+    assert result["fc"] == approx(10 ** (4 + share), rel=1e-9)
+    assert result["pm"] == approx(180 - 60 - 40 * share, abs=1e-9)
     assert result["notes"]
 
     voltage, current = write_runs(tmp_path, freq, driver_for(loop))
     outcome = run_loopgain("--voltage", voltage, "--current", current)
-    assert figures(outcome)["pm_deg"] == pytest.approx(180 - 60 - 40 * share, abs=1e-3)
+    assert figures(outcome)["pm_deg"] == approx(180 - 60 - 40 * share, abs=1e-3)
     assert "falls through 1 again" in outcome.stderr
 
 
@@ -206,8 +211,8 @@ def test_servo_held_low_end(tmp_path):
     voltage, current = write_runs(tmp_path, freq, driver_for(served))
     outcome = run_loopgain("--voltage", voltage, "--current", current)
     expected = loopgain.margin(freq, served)
-    assert figures(outcome)["pm_deg"] == pytest.approx(expected["pm"], abs=1e-3)
-    assert expected["fc"] == pytest.approx(plain["fc"], rel=0.05)
+    assert figures(outcome)["pm_deg"] == approx(expected["pm"], abs=1e-3)
+    assert expected["fc"] == approx(plain["fc"], rel=0.05)
     assert "rises through 1" in outcome.stderr
 
 

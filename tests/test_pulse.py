@@ -1,5 +1,6 @@
 """Pulse measurement tests"""
 
+import functools
 import math
 import os
 import re
@@ -16,6 +17,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import pulse  # noqa: E402
 import wrdata  # noqa: E402
+
+# Charges and times in SI units are far below pytest's default absolute
+# tolerance of 1e-12, so every comparison here is relative unless it says.
+approx = functools.partial(pytest.approx, abs=0)
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 BASE = 0.6
@@ -79,7 +84,7 @@ def ramp_and_decay(t, t0, ramp, height, residue=0.0, decay=50e-9):
     ("2m", 2e-3), ("1meg", 1e6), ("1e-7", 1e-7), ("0.25", 0.25), ("20ns", 20e-9),
 ])
 def test_quantity(text, value):
-    assert pulse.parse_quantity(text) == pytest.approx(value, rel=1e-12)
+    assert pulse.parse_quantity(text) == approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["", "abc", "1x", "n5", "1..2", "inf", "nan"])
@@ -93,28 +98,28 @@ def test_rise_exponential(tmp_path):
     t = grid(2e-6, 0.05e-9)
     v = exponential_rise(t, 100e-9, 5e-9, 0.05)
     result = pulse.rise_time(t, v, 100e-9)
-    assert result["rise"] == pytest.approx(5e-9 * math.log(9), rel=2e-3)
-    assert result["amplitude"] == pytest.approx(0.05, rel=1e-6)
+    assert result["rise"] == approx(5e-9 * math.log(9), rel=2e-3)
+    assert result["amplitude"] == approx(0.05, rel=1e-6)
 
     path = write_wrdata(tmp_path / "out.dat", t, v)
     values = figures(run_pulse("rise", "--file", path, "--t0", "100n"))
     assert set(values) == {"rise_ns", "peak_mv"}
-    assert values["rise_ns"] == pytest.approx(5 * math.log(9), rel=2e-3)
-    assert values["peak_mv"] == pytest.approx(50, rel=1e-5)
+    assert values["rise_ns"] == approx(5 * math.log(9), rel=2e-3)
+    assert values["peak_mv"] == approx(50, rel=1e-5)
 
 
 def test_rise_takes_edge_not_fall():
     t = grid(3e-6, 0.1e-9)
     v = ramp_and_decay(t, 200e-9, 8e-9, 0.03, decay=500e-9)
     result = pulse.rise_time(t, v, 200e-9)
-    assert result["rise"] == pytest.approx(0.8 * 8e-9, rel=1e-3)
-    assert result["t10"] == pytest.approx(200.8e-9, abs=0.05e-9)
+    assert result["rise"] == approx(0.8 * 8e-9, rel=1e-3)
+    assert result["t10"] == approx(200.8e-9, abs=0.05e-9)
 
 
 def test_rise_on_uneven_steps():
     t = np.unique(np.concatenate((grid(1e-6, 7e-9), grid(1e-6, 0.3e-9)[300:400])))
     v = ramp_and_hold(t, 100e-9, 10e-9, 0.05)
-    assert pulse.rise_time(t, v, 100e-9)["rise"] == pytest.approx(8e-9, rel=1e-6)
+    assert pulse.rise_time(t, v, 100e-9)["rise"] == approx(8e-9, rel=1e-4)
 
 
 def test_rise_negative_pulse_fails(tmp_path):
@@ -154,22 +159,22 @@ def test_residual_both_signs(tmp_path, residue):
     t = grid(3e-6, 0.5e-9)
     v = ramp_and_decay(t, 100e-9, 10e-9, 0.04, residue=residue)
     result = pulse.residual(t, v, 100e-9, 1e-6)
-    assert result["signed"] == pytest.approx(100 * residue, rel=1e-6)
-    assert result["magnitude"] == pytest.approx(100 * abs(residue), rel=1e-6)
+    assert result["signed"] == approx(100 * residue, rel=1e-6)
+    assert result["magnitude"] == approx(100 * abs(residue), rel=1e-6)
 
     path = write_wrdata(tmp_path / "pz.dat", t, v)
     values = figures(run_pulse("residual", "--file", path, "--t0", "100n", "--after", "1u"))
     assert set(values) == {"residual_pct", "residual_signed_pct", "peak_mv"}
-    assert values["residual_signed_pct"] == pytest.approx(100 * residue, rel=1e-4)
-    assert values["residual_pct"] == pytest.approx(100 * abs(residue), rel=1e-4)
-    assert values["peak_mv"] == pytest.approx(40, rel=1e-5)
+    assert values["residual_signed_pct"] == approx(100 * residue, rel=1e-4)
+    assert values["residual_pct"] == approx(100 * abs(residue), rel=1e-4)
+    assert values["peak_mv"] == approx(40, rel=1e-5)
 
 
 def test_residual_uses_delay_from_edge():
     t = grid(3e-6, 0.5e-9)
     v = ramp_and_decay(t, 100e-9, 10e-9, 0.04, decay=400e-9)
     expected = 100 * math.exp(-(1e-6 - 10e-9) / 400e-9)
-    assert pulse.residual(t, v, 100e-9, 1e-6)["signed"] == pytest.approx(expected, rel=1e-4)
+    assert pulse.residual(t, v, 100e-9, 1e-6)["signed"] == approx(expected, rel=1e-4)
 
 
 def test_residual_short_record_fails():
@@ -186,14 +191,14 @@ def test_charge_with_dark_current(tmp_path):
     charge = 0.95 * 10 * 50e-15
     after = np.maximum(t - 100e-9, 0.0)
     current = dark + charge / 18e-9 * (np.exp(-after / 20e-9) - np.exp(-after / 2e-9))
-    assert pulse.delivered_charge(t, current, 100e-9, 1e-6) == pytest.approx(charge, rel=2e-3)
+    assert pulse.delivered_charge(t, current, 100e-9, 1e-6) == approx(charge, rel=2e-3)
 
     path = write_wrdata(tmp_path / "ipz.dat", t, current)
     values = figures(run_pulse("charge", "--file", path, "--t0", "100n", "--window", "1u",
                                "--units", "10", "--charge", "50f"))
     assert set(values) == {"charge_ratio", "charge_fc"}
-    assert values["charge_ratio"] == pytest.approx(0.95, rel=2e-3)
-    assert values["charge_fc"] == pytest.approx(475, rel=2e-3)
+    assert values["charge_ratio"] == approx(0.95, rel=2e-3)
+    assert values["charge_fc"] == approx(475, rel=2e-3)
 
 
 def test_charge_on_drifting_baseline(tmp_path):
@@ -206,13 +211,70 @@ def test_charge_on_drifting_baseline(tmp_path):
     current = drift + charge / 78e-9 * (np.exp(-after / 80e-9) - np.exp(-after / 2e-9))
     flat = pulse.delivered_charge(t, current, 1.2e-6, 1e-6)
     sloped = pulse.delivered_charge(t, current, 1.2e-6, 1e-6, drift_span=200e-9)
-    assert flat == pytest.approx(charge - 40e-15, rel=3e-3)
-    assert sloped == pytest.approx(charge, rel=2e-3)
+    assert flat == approx(charge - 40e-15, rel=3e-3)
+    assert sloped == approx(charge, rel=2e-3)
 
     path = write_wrdata(tmp_path / "ipz.dat", t, current)
     values = figures(run_pulse("charge", "--file", path, "--t0", "1.2u", "--window", "1u",
                                "--units", "40.0", "--charge", "50f", "--drift", "200n"))
-    assert values["charge_ratio"] == pytest.approx(1.0, rel=2e-3)
+    assert values["charge_ratio"] == approx(1.0, rel=2e-3)
+
+
+def shaped_exponential(charge, decay, tau, lag):
+    # closed form of an exponential current through the CR-RC shaper
+    rate = 1 / tau - 1 / decay
+    return math.e * charge / (decay * tau) * np.exp(-lag / tau) * (
+        np.expm1(rate * lag) - rate * lag) / rate**2
+
+
+def exponential_current(t, start, charge, decay):
+    after = np.maximum(t - start, 0.0)
+    return np.where(t > start, charge / decay * np.exp(-after / decay), 0.0)
+
+
+def test_shaped_fast_pulse_peaks_at_tau(tmp_path):
+    # A pulse of 0.5 ns rise and 2 ns fall is nearly an impulse to a 50 ns
+    # shaper. It starts from zero and is sampled every 50 ps, so the record
+    # itself loses no charge.
+    t = grid(2e-6, 0.05e-9)
+    charge = 25 * 50e-15
+    slow, fast = 2e-9, 0.5e-9
+    current = 1e-6 + (slow * exponential_current(t, 102e-9, charge, slow)
+                      - fast * exponential_current(t, 102e-9, charge, fast)) / (slow - fast)
+    lag = np.linspace(0, 1e-6, 200001)
+    exact = (slow * shaped_exponential(charge, slow, 50e-9, lag)
+             - fast * shaped_exponential(charge, fast, 50e-9, lag)) / (slow - fast)
+    peak, peaking = pulse.shaped_peak(t, current, 100e-9, 1e-6, 50e-9)
+    assert exact.max() == approx(charge, rel=2e-3)
+    assert peak == approx(exact.max(), rel=2e-3)
+    assert peaking == approx(2e-9 + lag[np.argmax(exact)], abs=0.5e-9)
+
+    path = write_wrdata(tmp_path / "ipz.dat", t, current)
+    values = figures(run_pulse("charge", "--file", path, "--t0", "100n", "--window", "1u",
+                               "--units", "25", "--charge", "50f", "--shaper", "50n"))
+    assert values["shaped_ratio"] == approx(exact.max() / charge, rel=2e-3)
+    assert values["peaking_ns"] == approx(1e9 * (2e-9 + lag[np.argmax(exact)]), abs=0.5)
+
+
+def test_shaped_exponential_against_closed_form():
+    # An 80 ns exponential current peaks well below an impulse of equal charge.
+    t = grid(3e-6, 0.2e-9)
+    tau, decay, charge = 50e-9, 80e-9, 40 * 50e-15
+    current = exponential_current(t, 102e-9, charge, decay)
+    peak, peaking = pulse.shaped_peak(t, current, 100e-9, 1.5e-6, tau)
+    lag = np.linspace(0, 1e-6, 200001)
+    exact = shaped_exponential(charge, decay, tau, lag)
+    assert peak == approx(exact.max(), rel=2e-3)
+    assert peaking == approx(2e-9 + lag[np.argmax(exact)], abs=1e-9)
+    assert peak < 0.75 * charge
+    assert pulse.shaped_peak(t, current, 100e-9, 1.5e-6, 25e-9)[0] < 0.9 * peak
+
+
+def test_shaped_window_too_short_fails():
+    t = grid(1e-6, 0.5e-9)
+    current = np.where(t > 100e-9, 1e-6, 0.0)
+    with pytest.raises(pulse.MeasureError, match="shorter than 4 tau"):
+        pulse.shaped_peak(t, current, 100e-9, 150e-9, 50e-9)
 
 
 def test_charge_units_must_be_whole(tmp_path):
@@ -245,14 +307,14 @@ def start_up(t, tau, final, sign=1):
 def test_settle_single():
     t = grid(40e-6, 10e-9)
     time, level = pulse.settle_time(t, start_up(t, 1e-6, 0.6), 2e-3, 5e-6)
-    assert level == pytest.approx(0.6, abs=1e-9)
-    assert time == pytest.approx(1e-6 * math.log(300), rel=2e-3)
+    assert level == approx(0.6, abs=1e-9)
+    assert time == approx(1e-6 * math.log(300), rel=2e-3)
 
 
 def test_settle_from_above():
     t = grid(40e-6, 10e-9)
     time, _level = pulse.settle_time(t, start_up(t, 1e-6, 0.6, sign=-1), 2e-3, 5e-6)
-    assert time == pytest.approx(1e-6 * math.log(300), rel=2e-3)
+    assert time == approx(1e-6 * math.log(300), rel=2e-3)
 
 
 def test_settle_never_outside():
@@ -271,7 +333,7 @@ def test_settle_worst_of_two(tmp_path, order):
         args += ["--file", paths[name]]
     values = figures(run_pulse(*args))
     assert set(values) == {"settle_us"}
-    assert values["settle_us"] == pytest.approx(2 * math.log(225), rel=2e-3)
+    assert values["settle_us"] == approx(2 * math.log(225), rel=2e-3)
 
 
 def test_settle_still_moving_fails(tmp_path):
@@ -313,21 +375,21 @@ def test_inl_quadratic(tmp_path):
     t, v = pulse_train(starts, heights)
 
     measured = pulse.pulse_heights(t, v, starts)
-    assert measured == pytest.approx(heights, rel=1e-8)
+    assert measured == approx(heights, rel=1e-8)
     result = pulse.inl(charges, measured, 100e-15, 150e-15)
-    assert result["inl"] == pytest.approx(quadratic_inl(charges[:3], slope, curve, 100e-15),
+    assert result["inl"] == approx(quadratic_inl(charges[:3], slope, curve, 100e-15),
                                           rel=1e-6)
-    assert result["inl_stretch"] == pytest.approx(quadratic_inl(charges, slope, curve, 150e-15),
+    assert result["inl_stretch"] == approx(quadratic_inl(charges, slope, curve, 150e-15),
                                                   rel=1e-6)
 
     path = write_wrdata(tmp_path / "pz.dat", t, v)
     values = figures(run_pulse(
         "inl", "--file", path, "--t0", ",".join(f"{s * 1e9:g}n" for s in starts),
         "--charge", "30f,60f,90f,120f,150f"))
-    assert values["inl_pct"] == pytest.approx(result["inl"], rel=1e-4)
-    assert values["inl150_pct"] == pytest.approx(result["inl_stretch"], rel=1e-4)
+    assert values["inl_pct"] == approx(result["inl"], rel=1e-4)
+    assert values["inl150_pct"] == approx(result["inl_stretch"], rel=1e-4)
     for q, height in zip(charges, heights):
-        assert values[f"height_{q * 1e15:.0f}fc_mv"] == pytest.approx(height * 1e3, rel=1e-6)
+        assert values[f"height_{q * 1e15:.0f}fc_mv"] == approx(height * 1e3, rel=1e-6)
 
 
 def test_inl_without_stretch_pulses(tmp_path):
@@ -340,14 +402,14 @@ def test_inl_without_stretch_pulses(tmp_path):
         "inl", "--file", path, "--t0", ",".join(f"{s * 1e6:g}u" for s in starts),
         "--charge", "5f,25f,50f,75f,100f"))
     assert "inl150_pct" not in values
-    assert values["height_5fc_mv"] == pytest.approx(5.05, rel=1e-6)
+    assert values["height_5fc_mv"] == approx(5.05, rel=1e-6)
     assert values["inl_pct"] > 0.5
 
 
 def test_inl_straight_line_is_zero():
     charges = np.array([10e-15, 40e-15, 70e-15, 100e-15])
     result = pulse.inl(charges, 0.9e12 * charges + 2e-3, 100e-15, 150e-15)
-    assert result["inl"] == pytest.approx(0.0, abs=1e-9)
+    assert result["inl"] == approx(0.0, abs=1e-9)
     assert "inl_stretch" not in result
 
 
@@ -355,7 +417,7 @@ def test_inl_height_between_edges():
     starts = [100e-9, 2.1e-6, 4.1e-6]
     heights = [0.01, 0.05, 0.02]
     t, v = pulse_train(starts, heights)
-    assert pulse.pulse_heights(t, v, starts) == pytest.approx(heights, rel=1e-8)
+    assert pulse.pulse_heights(t, v, starts) == approx(heights, rel=1e-8)
 
 
 def test_inl_negative_pulse_fails():
@@ -442,4 +504,4 @@ def test_signoff_folder(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "pulse.py"), "rise",
                              "--file", "out.dat", "--t0", "100n"],
                             cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
-    assert figures(result)["rise_ns"] == pytest.approx(5 * math.log(9), rel=2e-3)
+    assert figures(result)["rise_ns"] == approx(5 * math.log(9), rel=2e-3)
