@@ -39,7 +39,7 @@ C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=Rc w=1e-6 l=1e-6 model=rppd body=vss sp
 C {devices/lab_pin.sym} 420 170 0 0 {name=l17 lab=x}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l18 lab=rc}
 T {about 300 Ohm: zero near the follower pole} 480 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cc model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cc model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 0 {name=l19 lab=rc}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l20 lab=vss}
-T {5.4 pF: loop crossover near 35 MHz at 3.7 pF} 900 180 0 0 0.2 0.2 {}
+T {3.0 pF: loop crossover near 65 MHz at 3.7 pF, rise below 15 ns into a 50 Ohm pz load} 900 180 0 0 0.2 0.2 {}

@@ -106,4 +106,4 @@ T {vbn6 filter, 500 kOhm} 900 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C6 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l55 lab=vbn6}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l56 lab=vss}
-T {8 pF: M6 noise is 15 times the diode} 60 1180 0 0 0.2 0.2 {}
+T {8 pF: M6 noise is 25 times the diode} 60 1180 0 0 0.2 0.2 {}

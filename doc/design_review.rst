@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it, and again by a second reading of the plan and the specification. Each
+fault they could show is listed below with its failing case, the fix that went
+into the design and the test or run that now covers it. The last column says
+what the first cut at transistor level showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - First cut
+   * - 1
+     - Mf's gate has no room. With a 0.5/3.5 um Mf at 60 nA the servo would
+       need vgf below ground, so Mf saturates and the feedback opens.
+     - fatal
+     - Mf W/L of 200 at L = 0.3 um, the PMOS length of lowest threshold.
+       vgf must stay above 0.08 V at every corner and dark current.
+     - servo bench prints vgf at 10 and 60 nA, servo_margin, startup
+     - vgf 196 and 138 mV at tt
+   * - 2
+     - vref cannot take the load's return. 4 pC into the replica would move
+       vref by 44 mV and cut the pz peak by 8.5%.
+     - serious
+     - RL goes from pz to vss. The units run saturated, so the level of pz
+       does not matter, and vref only sets the servo target.
+     - every pz figure is taken above its pre-pulse baseline, function rows
+     - met
+   * - 3
+     - Start-up took 200 us in the plan.
+     - fatal as written
+     - Servo time constant near 6 us, at least twice Mf's slowest decay.
+     - startup at 10 and 60 nA, every corner
+     - 33 us at tt, 49 us at ss_hot and 10 nA (limit 50)
+   * - 4
+     - X runs out of room and M4 cuts off for large charges at ss_cold and
+       1.08 V, which gives charge-dependent delay and INL.
+     - serious
+     - 70/30 split of the input current, Cc of 3.0 pF, low-threshold M1 of
+       600/0.5 um.
+     - inl at N = 10 and 40, every corner
+     - 0.43% worst, at ss_cold
+   * - 5
+     - A plain mirror on vbp2 adds 26 times M1's noise, and Cin left out the
+       injection capacitor and M1's gate.
+     - serious
+     - rppd and cap_cmim filters (500 kOhm, 8 pF) on vbp2, vbp3, vcas and
+       vbn6. The noise bench keeps the injection capacitor.
+     - enc, enc_stretch
+     - 376 e- at tt, 432 e- at ss_hot
+   * - 6
+     - The function row could not see N, and an inverting enable gave
+       N = 50 - n.
+     - serious
+     - Active-high enables into a two-inverter buffer, function rows on the
+       charge delivered over N Q at N = 10, 25 and 40.
+     - function_tt, function, logic_bench, the switch_gate_inverted fault
+     - 0.92 to 1.00
+   * - 7
+     - CI on a 2-core machine would exceed its time.
+     - serious
+     - Residual runs from the operating point and stops 1.1 us after the
+       pulse, saving pz only.
+     - CPU time of each bench in the README
+     - 12 CPU-minutes for all benches
+   * - 8
+     - A diode with IS set to the dark current drifts by three decades over
+       temperature.
+     - minor
+     - The dark current is forced through a diode, whose shot noise is 2qI
+       at any temperature.
+     - every bench prints the dark current it used
+     - checked in .noise at -10, 27 and 85 C
+   * - 9
+     - An NMOS-input servo does not fit the input common mode at ss_cold.
+     - minor
+     - PMOS-input OTA in weak inversion with its n-well on the tail.
+     - servo_margin at ss_cold
+     - met
+   * - 10
+     - Five degrees of margin for a crossover that spans 1.8 to 2.4 times.
+     - minor
+     - Design for margin at the typical corner, worst case at 2 pF and
+       ff_hot.
+     - phase_margin at 2, 3.7 and 8 pF, N = 10 and 40
+     - 99 degrees worst
+   * - 11
+     - A shaper with a virtual-ground input on pz puts 40 pF almost directly
+       on out at N = 40, while every bench loads pz with 2 kOhm.
+     - serious
+     - The port table allows 50 Ohm to 2 kOhm to vss, or a virtual ground
+       through at least 50 Ohm.
+     - phase_margin_low_load, rise_low_load, inl_low_load
+     - 56 degrees at 1 Ohm and 2 pF, 69 degrees at 50 Ohm (tt)
+   * - 12
+     - With 2 kOhm on pz, N changes the shape of the pulse more than its
+       height, so N does not trim the shaped gain.
+     - serious
+     - The port table asks for a low-impedance shaper input, so that
+       N RL Cf stays well below the shaping time. The shaped peak is checked
+       against N.
+     - shaped_gain_low_load, and the shaped figures of the channel bench at
+       2 kOhm
+     - 0.94 to 0.95 at 50 Ohm, 0.84 to 0.56 at 2 kOhm
