@@ -31,8 +31,12 @@ logic: build/logic/pz_decoder.vvp
 build/logic/pz_decoder.vvp: rtl/pz_decoder.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
 
+# run the channel at the typical corner
 demo: all
 	signoff sim signoff/gercap.toml channel --corner tt --at npz=25
+	signoff sim signoff/gercap.toml noise --corner tt
+	signoff sim signoff/gercap.toml rise --corner tt
+	signoff sim signoff/gercap.toml power --corner tt
 
 test:
 	python3 -m pytest -q tests

@@ -37,3 +37,7 @@ The loop bench opens the CSA loop between the follower and the feedback unit, bu
 ## Netlists missing every device
 
 xschem wrote netlists with every kit device marked missing when the environment set PDK to another kit. The Makefile sets PDK itself.
+
+## Rise of 16.7 ns into the lowest pz load
+
+With pz into 50 Ohm and N = 40, the 40 unit capacitors load out almost directly. At ss_hot the rise at out grew to 16.7 ns against a limit of 15 ns, with the follower at 0.15 mA and Cc at 5.4 pF. The follower now runs at 0.25 mA (M5 300/0.5 um, M6 100/0.5 um), and Cc was cut to 3.0 pF because the loop still had more than 95 degrees of margin. The same corner now gives 10.5 ns, for 0.16 mW more.
