@@ -46,7 +46,7 @@ what the first cut at transistor level showed.
      - 70/30 split of the input current, Cc of 3.0 pF, low-threshold M1 of
        600/0.5 um.
      - inl at N = 10 and 40, every corner
-     - 0.43% worst, at ss_cold
+     - 0.53% worst, at ss_cold
    * - 5
      - A plain mirror on vbp2 adds 26 times M1's noise, and Cin left out the
        injection capacitor and M1's gate.
@@ -54,7 +54,7 @@ what the first cut at transistor level showed.
      - rppd and cap_cmim filters (500 kOhm, 8 pF) on vbp2, vbp3, vcas and
        vbn6. The noise bench keeps the injection capacitor.
      - enc, enc_stretch
-     - 376 e- at tt, 432 e- at ss_hot
+     - 381 e- at tt, 441 e- at ss_hot
    * - 6
      - The function row could not see N, and an inverting enable gave
        N = 50 - n.
@@ -90,15 +90,16 @@ what the first cut at transistor level showed.
      - Design for margin at the typical corner, worst case at 2 pF and
        ff_hot.
      - phase_margin at 2, 3.7 and 8 pF, N = 10 and 40
-     - 99 degrees worst
+     - 94 degrees worst, at ff_hot and 2 pF
    * - 11
      - A shaper with a virtual-ground input on pz puts 40 pF almost directly
        on out at N = 40, while every bench loads pz with 2 kOhm.
      - serious
      - The port table allows 50 Ohm to 2 kOhm to vss, or a virtual ground
-       through at least 50 Ohm.
+       through at least 50 Ohm. The follower runs at 0.25 mA and Cc is
+       3.0 pF, so the rise into 50 Ohm stays below 15 ns at ss_hot.
      - phase_margin_low_load, rise_low_load, inl_low_load
-     - 56 degrees at 1 Ohm and 2 pF, 69 degrees at 50 Ohm (tt)
+     - 53 degrees at 1 Ohm and 2 pF (tt), at least 69 degrees at 50 Ohm
    * - 12
      - With 2 kOhm on pz, N changes the shape of the pulse more than its
        height, so N does not trim the shaped gain.
@@ -108,4 +109,4 @@ what the first cut at transistor level showed.
        against N.
      - shaped_gain_low_load, and the shaped figures of the channel bench at
        2 kOhm
-     - 0.94 to 0.95 at 50 Ohm, 0.84 to 0.56 at 2 kOhm
+     - 0.94 at 50 Ohm for every N, 0.84 to 0.56 at 2 kOhm (tt)

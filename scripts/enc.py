@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 ELECTRON_CHARGE = 1.602176634e-19
 MIN_POINTS = 10
 
@@ -26,58 +28,21 @@ class EncError(Exception):
 
 
 def parse_spectrum(text, label):
-    freq = []
-    values = []
-    header_allowed = True
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-
-        # skip a vector name header
-        if header_allowed and not any(_is_number(field) for field in fields):
-            header_allowed = False
-            continue
-        header_allowed = False
-
-        if len(fields) != 2:
-            raise EncError(
-                f"{label}: line {number} has {len(fields)} columns, expected "
-                f"frequency and one real value: {line.strip()!r}")
-        try:
-            point = (float(fields[0]), float(fields[1]))
-        except ValueError:
-            raise EncError(
-                f"{label}: line {number} is not numeric: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in point):
-            raise EncError(
-                f"{label}: line {number} is not finite: {line.strip()!r}")
-        freq.append(point[0])
-        values.append(point[1])
-
-    freq = np.array(freq)
-    values = np.array(values)
+    try:
+        freq, (values,) = wrdata.parse(text, 1, label=label, min_points=MIN_POINTS)
+    except wrdata.WrdataError as error:
+        raise EncError(str(error)) from None
     check_spectrum(freq, values, label)
     return freq, values
 
 
-def _is_number(field):
-    try:
-        float(field)
-    except ValueError:
-        return False
-    return True
-
-
 def read_spectrum(path, label=None):
-    label = label or path
-    if not os.path.isfile(path):
-        raise EncError(f"{label}: file not found")
-    with open(path, encoding="ascii", errors="replace") as stream:
-        text = stream.read()
-    if not text.strip():
-        raise EncError(f"{label}: file is empty")
-    return parse_spectrum(text, label)
+    try:
+        freq, (values,) = wrdata.read(os.path.abspath(path), 1, min_points=MIN_POINTS)
+    except wrdata.WrdataError as error:
+        raise EncError(str(error)) from None
+    check_spectrum(freq, values, label or path)
+    return freq, values
 
 
 def check_spectrum(freq, values, label):

@@ -166,9 +166,10 @@ def drifting_baseline(t, v, t0, span):
     return float(level), float(slope)
 
 
-def delivered_charge(t, current, t0, window, drift_span=None):
+def current_window(t, current, t0, window, drift_span, what):
+    # Take the baseline as a flat mean, or as a fitted line when it drifts.
     if window <= 0:
-        raise MeasureError(f"integration window must be positive, got {window!r}")
+        raise MeasureError(f"{what} must be positive, got {window!r}")
     if drift_span is None:
         level, _spread = baseline(t, current, t0)
         slope = 0.0
@@ -176,7 +177,13 @@ def delivered_charge(t, current, t0, window, drift_span=None):
         level, slope = drifting_baseline(t, current, t0, drift_span)
     start = t0 - CHARGE_LEAD
     stop = t0 + window
-    check_span(t, start, stop, "integration window")
+    check_span(t, start, stop, what)
+    return level, slope, start, stop
+
+
+def delivered_charge(t, current, t0, window, drift_span=None):
+    level, slope, start, stop = current_window(t, current, t0, window, drift_span,
+                                               "integration window")
     charge = integrate(t, current - level - slope * (t - t0), start, stop)
     if charge <= 0:
         raise MeasureError(
@@ -190,14 +197,8 @@ def shaped_peak(t, current, t0, window, tau, drift_span=None, step=0.02e-9):
     # response to a charge q is q (t / tau) exp(-t / tau), peaking at q/e.
     if tau <= 0:
         raise MeasureError(f"shaping time must be positive, got {tau!r}")
-    if drift_span is None:
-        level, _spread = baseline(t, current, t0)
-        slope = 0.0
-    else:
-        level, slope = drifting_baseline(t, current, t0, drift_span)
-    start = t0 - CHARGE_LEAD
-    stop = t0 + window
-    check_span(t, start, stop, "shaping window")
+    level, slope, start, stop = current_window(t, current, t0, window, drift_span,
+                                               "shaping window")
     if window < 4 * tau:
         raise MeasureError(f"shaping window {window * 1e9:.4g} ns is shorter than 4 tau")
     grid = np.arange(start, stop, step)

@@ -19,6 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "enc.py"
 CASES = ROOT / "tests" / "cases"
 
+sys.path.insert(0, str(ROOT / "scripts"))
 spec = importlib.util.spec_from_file_location("enc", SCRIPT)
 enc = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(enc)
@@ -231,14 +232,15 @@ def good_text(freq=None, value=1e-8):
     return "".join(f" {point:.8e}  {value:.8e} \n" for point in freq)
 
 
-def test_header_accepted():
-    freq, values = enc.parse_spectrum(" frequency  onoise_spectrum \n" + good_text(), "noise")
+def test_good_text_read():
+    freq, values = enc.parse_spectrum(good_text(), "noise")
     assert freq.size == 81
     assert values[0] == 1e-8
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "points"),
+    ("", "no data lines"),
+    (" frequency  onoise_spectrum \n" + good_text(), "not numeric"),
     (good_text().replace("1.00000000e-08", "nan", 1), "not finite"),
     (good_text().replace("1.00000000e-08", "inf", 1), "not finite"),
     (good_text(noise_grid(1)), "points"),

@@ -3,7 +3,6 @@
 import functools
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,11 +16,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import loopgain  # noqa: E402
 
+from script_output import assert_failed, figures  # noqa: E402
+
 # Charges and times in SI units are far below pytest's default absolute
 # tolerance of 1e-12, so every comparison here is relative unless it says.
 approx = functools.partial(pytest.approx, abs=0)
-
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 # Ideal loop broken at one point
@@ -60,22 +59,6 @@ def run_loopgain(*args, folder=None):
         env["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, str(ROOT / "scripts" / "loopgain.py"), *args],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"stray stdout line: {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def assert_failed(result, reason):
-    assert result.returncode != 0
-    assert result.stdout.strip() == "", result.stdout
-    assert reason in result.stderr, result.stderr
 
 
 def two_pole(freq, dc_gain, first, second):

@@ -3,7 +3,6 @@
 import functools
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,11 +17,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import pulse  # noqa: E402
 import wrdata  # noqa: E402
 
+from script_output import assert_failed, figures  # noqa: E402
+
 # Charges and times in SI units are far below pytest's default absolute
 # tolerance of 1e-12, so every comparison here is relative unless it says.
 approx = functools.partial(pytest.approx, abs=0)
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 BASE = 0.6
 
 
@@ -40,23 +40,6 @@ def run_pulse(*args, cwd=ROOT):
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     return subprocess.run([sys.executable, str(ROOT / "scripts" / "pulse.py"), *args],
                           cwd=cwd, env=env, capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"stray stdout line: {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def assert_failed(result, reason=None):
-    assert result.returncode != 0
-    assert result.stdout.strip() == "", result.stdout
-    if reason:
-        assert reason in result.stderr, result.stderr
 
 
 def grid(stop, step):
