@@ -33,8 +33,11 @@ xdetector in 0 apd_detector cdet={cdet_used} idark=35n
 vinject b a dc 0 ac {inject_v}
 iinject 0 a dc 0 ac {inject_i}
 
+.csparam idark_used=35n
 .control
 set num_threads=1
+let idark_na = idark_used * 1e9
+print idark_na
 ac dec 40 10k 1g
 wrdata tian_v.dat v(a) v(b)
 alterparam inject_v=0

@@ -41,3 +41,7 @@ xschem wrote netlists with every kit device marked missing when the environment 
 ## Rise of 16.7 ns into the lowest pz load
 
 With pz into 50 Ohm and N = 40, the 40 unit capacitors load out almost directly. At ss_hot the rise at out grew to 16.7 ns against a limit of 15 ns, with the follower at 0.15 mA and Cc at 5.4 pF. The follower now runs at 0.25 mA (M5 300/0.5 um, M6 100/0.5 um), and Cc was cut to 3.0 pF because the loop still had more than 95 degrees of margin. The same corner now gives 10.5 ns, for 0.16 mW more.
+
+## Degenerated servo pair made start-up slower
+
+Start-up at ss_hot and 10 nA takes 48.9 us of the 50 us allowed, most of it in the servo's last approach. A servo pair with 490 kOhm of source degeneration at four times the tail current was tried, so that vgf would slew faster at the same small-signal gain. The degeneration also cut the OTA's DC gain by 11 dB, the servo crossover fell from 27 to 19 kHz, the error in Mf's drop grew by up to 8 mV, and start-up at the same corner rose to 53 us. The plain weak-inversion pair was kept.
