@@ -102,4 +102,4 @@ CPU time of one run at the typical corner, measured on this machine with one ngs
 | loop_low_load, rise_low_load, inl_low_load, channel_low_load | as above, pz into 50 Ohm | 3, 1, 1, 3 | 2.7, 4.0, 10.5, 6.4 s |
 | logic | Icarus, all 64 codes | 1 | 0.9 s |
 
-A whole `signoff run` took 11.5 CPU-minutes, or about 1.6 minutes on 8 cores.
+A whole `signoff run` took 11.5 CPU-minutes (1.6 minutes on 8 cores), and the whole CI script on a clean clone 18 CPU-minutes (2.7 minutes on 8 cores).
