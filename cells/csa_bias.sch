@@ -107,3 +107,58 @@ C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C6 model=cap_cmim w=73e-6 l=73e-6 m=
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l55 lab=vbn6}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l56 lab=vss}
 T {8 pF: M6 noise is 25 times the diode} 60 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CP model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l200 lab=pc}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l201 lab=vdd}
+T {0.9 pF: holds pc at vdd through the supply ramp} 480 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1200 0 0 {name=MD l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1170 0 1 {name=l202 lab=pc}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l203 lab=ibias}
+C {devices/lab_pin.sym} 860 1230 0 1 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 860 1200 0 1 {name=l205 lab=vss}
+T {discharges pc, so the filters are bypassed for the first 5 to 10 us} 900 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l207 lab=pc}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l208 lab=pb}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l209 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1400 0 0 {name=MNI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1370 0 1 {name=l210 lab=pb}
+C {devices/lab_pin.sym} 400 1400 0 0 {name=l211 lab=pc}
+C {devices/lab_pin.sym} 440 1430 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 440 1400 0 1 {name=l213 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1400 0 0 {name=MPI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1370 0 1 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l215 lab=pb}
+C {devices/lab_pin.sym} 860 1430 0 1 {name=l216 lab=por}
+C {devices/lab_pin.sym} 860 1400 0 1 {name=l217 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l218 lab=por}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l219 lab=pb}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l221 lab=vss}
+T {por is high while pc is} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1570 0 1 {name=l222 lab=p2}
+C {devices/lab_pin.sym} 400 1600 0 0 {name=l223 lab=por}
+C {devices/lab_pin.sym} 440 1630 0 1 {name=l224 lab=vbp2}
+C {devices/lab_pin.sym} 440 1600 0 1 {name=l225 lab=vss}
+T {start-up bypass of R2} 480 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1570 0 1 {name=l226 lab=vbp}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l227 lab=por}
+C {devices/lab_pin.sym} 860 1630 0 1 {name=l228 lab=vbp3}
+C {devices/lab_pin.sym} 860 1600 0 1 {name=l229 lab=vss}
+T {start-up bypass of R3} 900 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MSC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l230 lab=vc0}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l231 lab=por}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l232 lab=vcas}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l233 lab=vss}
+T {start-up bypass of RCF} 60 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1800 0 0 {name=MS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1770 0 1 {name=l234 lab=ibias}
+C {devices/lab_pin.sym} 400 1800 0 0 {name=l235 lab=por}
+C {devices/lab_pin.sym} 440 1830 0 1 {name=l236 lab=vbn6}
+C {devices/lab_pin.sym} 440 1800 0 1 {name=l237 lab=vss}
+T {start-up bypass of R6} 480 1780 0 0 0.2 0.2 {}
