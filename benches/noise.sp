@@ -29,6 +29,6 @@ noise v(out) itest dec 20 1k 10g
 setplot noise1
 wrdata onoise.dat onoise_spectrum
 ac dec 20 1k 10g
-wrdata zt.dat vm(out)
+wrdata zt.dat v(out)
 .endc
 .end
