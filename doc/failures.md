@@ -45,3 +45,7 @@ With pz into 50 Ohm and N = 40, the 40 unit capacitors load out almost directly.
 ## Degenerated servo pair made start-up slower
 
 Start-up at ss_hot and 10 nA takes 48.9 us of the 50 us allowed, most of it in the servo's last approach. A servo pair with 490 kOhm of source degeneration at four times the tail current was tried, so that vgf would slew faster at the same small-signal gain. The degeneration also cut the OTA's DC gain by 11 dB, the servo crossover fell from 27 to 19 kHz, the error in Mf's drop grew by up to 8 mV, and start-up at the same corner rose to 53 us. The plain weak-inversion pair was kept.
+
+## ENC estimate 3% low
+
+The fix for the servo normalised the shaped noise by the charge gain read at the shaper's centre frequency, which treats the CSA as an ideal integrator. The CSA's own rise and the decay of Cf through Mf were left out, and both lower the shaped peak. The noise bench now writes the transimpedance at out as real and imaginary parts, and the ENC script takes the peak over time of the CR-RC response to a unit charge from its inverse Fourier transform. The noise is still divided by that one peak, so the servo cannot inflate it. At tt the shaped peak is 3.2% below the centre-frequency figure, and the estimate rose from 381 to 394 e- (`signoff sim signoff/gercap.toml noise --corner tt`, schematic).
