@@ -48,4 +48,4 @@ Start-up at ss_hot and 10 nA takes 48.9 us of the 50 us allowed, most of it in t
 
 ## ENC estimate 3% low
 
-The fix for the servo normalised the shaped noise by the charge gain read at the shaper's centre frequency, which treats the CSA as an ideal integrator. The CSA's own rise and the decay of Cf through Mf were left out, and both lower the shaped peak. The noise bench now writes the transimpedance at out as real and imaginary parts, and the ENC script takes the peak over time of the CR-RC response to a unit charge from its inverse Fourier transform. The noise is still divided by that one peak, so the servo cannot inflate it. At tt the shaped peak is 3.2% below the centre-frequency figure, and the estimate rose from 381 to 394 e- (`signoff sim signoff/gercap.toml noise --corner tt`, schematic).
+After the servo fix the estimate divided the shaped noise by the charge gain at the shaper's centre frequency, which treats the CSA as an ideal integrator. The CSA's own rise and the decay of Cf through Mf were left out, and both lower the shaped peak. The noise bench now writes the transimpedance at out as real and imaginary parts, and the ENC script takes the peak over time of the CR-RC response to a unit charge from its inverse Fourier transform. The noise is still divided by that one peak, so the servo cannot inflate it. At tt the shaped peak is 3.2% below the centre-frequency figure, and the estimate rose from 381 to 394 e- (`signoff sim signoff/gercap.toml noise --corner tt`, schematic).
