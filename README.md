@@ -32,7 +32,7 @@ Every figure below comes from `signoff run signoff/gercap.toml` on the schematic
 
 | Row | Bench | Limit | tt | Worst | Where |
 |---|---|---|---|---|---|
-| ENC estimate, CR-RC 50 ns | noise | at most 650 e- (stretch 450) | 381 e- | 441 e- | ss_hot |
+| ENC estimate, CR-RC 50 ns | noise | at most 650 e- (stretch 450) | 394 e- | 454 e- | ss_hot |
 | INL, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.09% | 0.53% | ss_cold, N = 40 |
 | INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.09% | 0.87% | ss_cold, N = 40 |
 | Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.7 ns | 7.2 ns | ss_hot |
@@ -49,7 +49,7 @@ Every figure below comes from `signoff run signoff/gercap.toml` on the schematic
 | INL, pz into 50 Ohm, N = 40 | inl_low_load | at most 2% | 0.38% | 0.93% | ff_hot |
 | Shaped peak over N Q, pz into 50 Ohm | channel_low_load | 0.85 to 1.1 | 0.94 | 0.91 | ff_hot, N = 10 |
 
-The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and normalised by the transimpedance at the shaper's centre frequency. The model agreement row and the decoder's OpenROAD rows are not built yet and stand in signoff/pending, together with the layout of the core and the faults that need it.
+The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and divided by the peak of the shaped response to a unit charge, which is taken from the complex transimpedance. Its row comes from `signoff sim signoff/gercap.toml noise` at each corner, run when that peak replaced the gain at the shaper's centre frequency, and it misses the stretch goal of 450 e- at ss_hot. The model agreement row and the decoder's OpenROAD rows are not built yet and stand in signoff/pending, together with the layout of the core and the faults that need it.
 
 The start-up time at ss_hot and 10 nA has only 1.1 us of margin. It is set by the servo, whose speed is bounded by its phase margin at 10 nA, and by the 4 us bias filters.
 
