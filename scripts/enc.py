@@ -23,8 +23,8 @@ BAND_MARGIN = 300.0
 GRID_SLACK = 1e-6
 
 # Each interval of the transimpedance grid is cut into this many for the
-# inverse transform, and the peak is looked for over this many shaper
-# constants.
+# inverse transform, and the peak is looked for within this many times the
+# slower shaper constant.
 SUBDIVISIONS = 8
 PEAK_SPAN = 20.0
 PEAK_SCAN_POINTS = 201
@@ -230,7 +230,7 @@ def charge_response(zt_freq, zt, tau_cr, tau_rc):
 
 
 def shaped_response(time, zt_freq, zt, tau_cr=50e-9, tau_rc=50e-9):
-    # Output of the CR-RC shaper in V for a unit charge impulse into in, from
+    # Shaper output in V/C for a charge impulse into in, from
     # s(t) = (1/pi) Re integral over omega of Zt H exp(j omega t).
     check_constants(tau_cr, tau_rc)
     time = np.atleast_1d(np.asarray(time, dtype=float))
@@ -253,7 +253,7 @@ def shaped_response(time, zt_freq, zt, tau_cr=50e-9, tau_rc=50e-9):
 
         # The tail above the grid is left out. The band check puts the top
         # at least 300 shaper corners up, where the remainder falls as
-        # 1/omega^2 and oscillates, so near the peak it adds below 1e-4.
+        # 1/omega^2 and oscillates, and it moves the peak by less than 1e-4.
         response[start:start + TIME_CHUNK] = inside.real / math.pi
 
     closed = np.where(time > 0.0, shaper_step(np.maximum(time, 0.0), tau_cr, tau_rc), 0.0)
@@ -293,9 +293,9 @@ def shaped_peak(zt_freq, zt, tau_cr=50e-9, tau_rc=50e-9):
     # A transimpedance with the sign of its imaginary part swapped gives the
     # response mirrored in time, and its small tail after zero would pass as
     # a tiny peak and a huge ENC.
-    before = float(np.max(np.abs(shaped_response(-time[1:], zt_freq, zt, tau_cr, tau_rc))))
     if not (math.isfinite(peak) and peak > 0.0):
         raise EncError(f"shaped peak evaluates to {peak!r}")
+    before = float(np.max(np.abs(shaped_response(-time[1:], zt_freq, zt, tau_cr, tau_rc))))
     if before > CAUSALITY_LIMIT * peak:
         raise EncError(
             f"shaped response reaches {before / peak:.3g} of its peak before "

@@ -64,8 +64,9 @@ def decay_zt(freq, decay=DECAY):
 
 
 def decay_response(time, decay, tau_cr, tau_rc):
-    # Shaped output for a unit charge on Cf discharged with the given time
-    # constant, summed over the residues of its three poles.
+    # Shaped output for a unit charge on Cf that decays with the given time
+    # constant, from the residues of its poles. Equal shaper constants make
+    # a double pole and take their own form.
     if tau_cr == tau_rc:
         rate_decay, rate = 1.0 / decay, 1.0 / tau_cr
         spread = rate - rate_decay
