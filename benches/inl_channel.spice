@@ -22,12 +22,23 @@ vtrain train 0 pwl(0 0 0.1u 0 0.101u -5m 2.1u -5m 2.101u -15m
 rsource train drive 50
 cinject drive in 1p
 
+* start the operating point from the bias's own solution
+.nodeset v(xdut.vbp2)=0.22 v(xdut.vbp3)=0.34 v(xdut.vcas)=0.65 v(xdut.vbn6)=0.36
++ v(xdut.vref)=0.33 v(xdut.vgf)=0.2 v(out)=0.33 v(in)=0.29
+
 .csparam idark_used=35n
 .control
 set num_threads=1
 let idark_na = idark_used * 1e9
 print idark_na
-save v(pz)
+save v(pz) i(vdd)
 tran 2n 12u 0 5n
+* reject an operating point far from idle
+let idle_ma = -i(vdd)[0] * 1000
+print idle_ma
+if idle_ma < 0.8 or idle_ma > 2.5
+  echo "error: supply current at the operating point is far from idle"
+  quit 3
+end
 wrdata pz.dat v(pz)
 .endc

@@ -28,6 +28,9 @@ cwire_vgf vgf 0 0.5p
 * detector without the injection capacitor, the worst case
 xdetector in 0 apd_detector cdet={cdet_used} idark=35n
 
+* start the operating point from the bias's own solution
+.nodeset v(vbp2)=0.22 v(vbp3)=0.34 v(vcas)=0.65 v(vbn6)=0.36 v(vref)=0.33 v(in)=0.29
+
 * double injection at the break
 .param inject_v=1 inject_i=0
 vinject b a dc 0 ac {inject_v}
@@ -38,6 +41,14 @@ iinject 0 a dc 0 ac {inject_i}
 set num_threads=1
 let idark_na = idark_used * 1e9
 print idark_na
+op
+* reject an operating point far from idle
+let idle_ma = -i(vdd) * 1000
+print idle_ma
+if idle_ma < 0.8 or idle_ma > 2.5
+  echo "error: supply current at the operating point is far from idle"
+  quit 3
+end
 ac dec 40 10k 1g
 wrdata tian_v.dat v(a) v(b)
 alterparam inject_v=0

@@ -17,6 +17,10 @@ xdetector in 0 apd_detector cdet=3.7p idark=35n
 xinjector in 0 injector q=0 t0=1u
 xload pz 0 pz_load
 
+* start the operating point from the bias's own solution
+.nodeset v(xdut.vbp2)=0.22 v(xdut.vbp3)=0.34 v(xdut.vcas)=0.65 v(xdut.vbn6)=0.36
++ v(xdut.vref)=0.33 v(xdut.vgf)=0.2 v(out)=0.33 v(in)=0.29
+
 * unit test current for the transimpedance
 itest 0 in dc 0 ac 1
 
@@ -25,6 +29,14 @@ itest 0 in dc 0 ac 1
 set num_threads=1
 let idark_na = idark_used * 1e9
 print idark_na
+op
+* reject an operating point far from idle
+let idle_ma = -i(vdd) * 1000
+print idle_ma
+if idle_ma < 0.8 or idle_ma > 2.5
+  echo "error: supply current at the operating point is far from idle"
+  quit 3
+end
 noise v(out) itest dec 20 1k 10g
 setplot noise1
 wrdata onoise.dat onoise_spectrum

@@ -16,6 +16,10 @@ xcode en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
 xdetector in 0 apd_detector cdet=3.7p idark=35n
 xload pz 0 pz_load
 
+* start the operating point from the bias's own solution
+.nodeset v(xdut.vbp2)=0.22 v(xdut.vbp3)=0.34 v(xdut.vcas)=0.65 v(xdut.vbn6)=0.36
++ v(xdut.vref)=0.33 v(xdut.vgf)=0.2 v(out)=0.33 v(in)=0.29
+
 * average the supply current after settling
 .csparam idark_used=35n
 .control
@@ -24,6 +28,13 @@ let idark_na = idark_used * 1e9
 print idark_na
 save i(vdd) v(vdd)
 tran 5n 2u 0 10n
+* reject an operating point far from idle
+let idle_ma = -i(vdd)[0] * 1000
+print idle_ma
+if idle_ma < 0.8 or idle_ma > 2.5
+  echo "error: supply current at the operating point is far from idle"
+  quit 3
+end
 let supply_power = -v(vdd) * i(vdd)
 meas tran power_avg avg supply_power from=1u to=2u
 let power_mw = power_avg * 1000

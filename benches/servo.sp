@@ -23,6 +23,9 @@ cwire_vgf b 0 0.5p
 xdetector in 0 apd_detector cdet=3.7p idark={idark}
 xinjector in 0 injector q=0 t0=1u
 
+* start the operating point from the bias's own solution
+.nodeset v(vbp2)=0.22 v(vbp3)=0.34 v(vcas)=0.65 v(vbn6)=0.36 v(vref)=0.33 v(in)=0.29
+
 * double injection at the break
 .param inject_v=1 inject_i=0
 vinject b a dc 0 ac {inject_v}
@@ -34,6 +37,13 @@ set num_threads=1
 let idark_na = idark_used * 1e9
 print idark_na
 op
+* reject an operating point far from idle
+let idle_ma = -i(vdd) * 1000
+print idle_ma
+if idle_ma < 0.8 or idle_ma > 2.5
+  echo "error: supply current at the operating point is far from idle"
+  quit 3
+end
 let vgf_mv = v(a) * 1000
 let mf_vsd_mv = (v(out) - v(in)) * 1000
 print vgf_mv mf_vsd_mv
