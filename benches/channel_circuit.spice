@@ -6,24 +6,29 @@
 .include $ROOT/spice/gercap_channel.spice
 .include $ROOT/benches/fixture.spice
 
-* whole channel with its decoder, N on the static pins
-vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+* whole channel from a supply ramp, N on the static pins
+vdd vdd 0 pwl(0 0 1u {vdd})
+ibias vdd ibias pwl(0 0 1u 10u)
 xdut vdd 0 in out pz ibias n0 n1 n2 n3 n4 n5 gercap_channel
 xpins n0 n1 n2 n3 n4 n5 vdd 0 code_pins npz={npz_used}
 xdetector in 0 apd_detector cdet=3.7p idark=35n
-xinjector in 0 injector q=50f t0=1.2u
+xinjector in 0 injector q=50f t0=40u
 vprobe pz load 0
 
-* inject after the units switched in by the decoder have settled
-* The decoder's enables rise 2 ns into the transient, and the units they
-* connect discharge into pz for a few hundred nanoseconds.
+* inject once start-up has settled
+* The pulse comes 40 us after the supply ramp, and out's spread over the
+* 10 us before it is printed, so a channel still settling shows. Points
+* before 29 us are not kept.
 .csparam idark_used=35n
 .control
 set num_threads=1
 let idark_na = idark_used * 1e9
 print idark_na
-save i(vprobe)
-tran 1n 2.3u 0 2n
+save i(vprobe) v(out)
+tran 1n 41.1u 29u 10n
+meas tran out_high max v(out) from=30u to=39.9u
+meas tran out_low min v(out) from=30u to=39.9u
+let pre_pulse_mv = (out_high - out_low) * 1000
+print pre_pulse_mv
 wrdata ipz.dat i(vprobe)
 .endc
