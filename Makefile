@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic demo check test signoff clean
+.PHONY: all netlists logic demo check test signoff crossings clean
 
 all: netlists logic
 
@@ -37,6 +37,10 @@ demo: all
 	signoff sim signoff/gercap.toml noise --corner tt
 	signoff sim signoff/gercap.toml rise --corner tt
 	signoff sim signoff/gercap.toml power --corner tt
+
+# run each block's shortest bench at the crossings, outside CI
+crossings: all
+	python3 scripts/crossings.py
 
 test:
 	python3 -m pytest -q tests

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in
-it, and again by a second reading of the plan and the specification. Each
-fault they could show is listed below with its failing case, the fix that went
-into the design and the test or run that now covers it. The last column says
-what the first cut at transistor level showed.
+it (cases 1 to 10), and again by a second reading of the plan and the
+specification (cases 17 and 18). Each fault they could show is listed below
+with its failing case, the fix that went into the design and the test or run
+that now covers it. The last column says what the first cut at transistor
+level showed.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +92,7 @@ what the first cut at transistor level showed.
        ff_hot.
      - phase_margin at 2, 3.7 and 8 pF, N = 10 and 40
      - 94 degrees worst, at ff_hot and 2 pF
-   * - 11
+   * - 17
      - A shaper with a virtual-ground input on pz puts 40 pF almost directly
        on out at N = 40, while every bench loads pz with 2 kOhm.
      - serious
@@ -100,7 +101,7 @@ what the first cut at transistor level showed.
        3.0 pF, so the rise into 50 Ohm stays below 15 ns at ss_hot.
      - phase_margin_low_load, rise_low_load, inl_low_load
      - 53 degrees at 1 Ohm and 2 pF (tt), at least 69 degrees at 50 Ohm
-   * - 12
+   * - 18
      - With 2 kOhm on pz, N changes the shape of the pulse more than its
        height, so N does not trim the shaped gain.
      - serious
@@ -110,3 +111,79 @@ what the first cut at transistor level showed.
      - shaped_gain_low_load, and the shaped figures of the channel bench at
        2 kOhm
      - 0.94 at 50 Ohm for every N, 0.84 to 0.56 at 2 kOhm (tt)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and its benches were run
+again at points that CI does not cover. Findings 11 to 16 came from that
+reading. The last column gives what the design now shows, with the run that
+showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - 11
+     - The servo's one speed served start-up and stability, which pull
+       apart. Start-up at ss_hot and 10 nA took 48.9 of its 50 us, and the
+       servo's phase margin at 10 nA was 60 degrees at tt.
+     - serious
+     - The servo's tail is 12 times the current of a replica of Mf biased
+       at the servo's target, capped near 0.5 uA, so the crossover follows
+       Mf's pole and the tail grows while vgf is far below its target. A
+       power-on circuit in csa_bias bypasses the four bias filters for the
+       first microseconds. Own targets 65 degrees and 40 us.
+     - servo_margin and startup at every corner and crossing, 10 and
+       60 nA; the review of the changed servo below
+     - SERVO_NOW
+   * - 12
+     - The channel bench injected 1.2 us after the decoder switched in up
+       to 30 units, so the function rows at N = 40 judged a channel still
+       settling.
+     - serious
+     - The channel benches start from a supply ramp with N on the pins and
+       inject 40 us later. Out's spread over the 10 us before the pulse is
+       a row of its own (at most 2 mV).
+     - function_tt, function, channel_settled, channel_settled_low_load
+     - CHANNEL_NOW
+   * - 13
+     - Some operating points under mismatch at a crossing converged to a
+       non-physical solution (vbn6 near -1e14 V, tens of mA from vdd).
+     - serious
+     - Every bench that runs from its operating point starts from nodesets
+       of the bias's own solution and stops with an error when the supply
+       current at the operating point lies outside 0.8 to 2.5 mA.
+     - pz_residual_mismatch, gain_mismatch and mf_drop_mismatch at their
+       corners, the crossing runs
+     - OP_NOW
+   * - 14
+     - 41 PMOS gates on vgf take about a third of out's swing during every
+       pulse, so vgf is not a quiet node.
+     - minor
+     - The drawn core keeps vgf away from the input net. Mf and the units
+       share vgf, so the cancellation holds.
+     - pz_residual, inl
+     - VGF_NOW
+   * - 15
+     - Mf is the largest noise source, then M1, then M2 and M3 together.
+       M2 has about 0.5 V of drain voltage to spare.
+     - minor
+     - Source degeneration of M2 is the first lever where the extracted
+       core misses the 450 e- stretch row.
+     - enc, enc_stretch on the extracted core
+     - ENC_NOW
+   * - 16
+     - The ENC estimate divided by the charge gain at the shaper's centre
+       frequency and read about 3% low.
+     - minor
+     - The signal is the peak of the shaped response to a charge impulse,
+       taken from the complex transimpedance.
+     - enc, its tests (ideal integrator and finite decay in closed form)
+     - 394 e- at tt on the schematic, 381 e- by the old reading

@@ -49,3 +49,15 @@ Start-up at ss_hot and 10 nA takes 48.9 us of the 50 us allowed, most of it in t
 ## ENC estimate 3% low
 
 After the servo fix the estimate divided the shaped noise by the charge gain at the shaper's centre frequency, which treats the CSA as an ideal integrator. The CSA's own rise and the decay of Cf through Mf were left out, and both lower the shaped peak. The noise bench now writes the transimpedance at out as real and imaginary parts, and the ENC script takes the peak over time of the CR-RC response to a unit charge from its inverse Fourier transform. The noise is still divided by that one peak, so the servo cannot inflate it. At tt the shaped peak is 3.2% below the centre-frequency figure, and the estimate rose from 381 to 394 e- (`signoff sim signoff/gercap.toml noise --corner tt`, schematic).
+
+## Start-up held back by the servo's slew and the bias filters
+
+With the first servo, start-up at ss_hot and 10 nA took 48.9 us. Two trial runs at that corner split the time. With the four bias filters made 16 times faster, start-up fell only to 45.6 us, while a servo tail four times larger brought it to 29.9 us. For most of the start-up the servo pair works at a fraction of its 100 nA tail, so vgf climbs at about 4 mV/us while `in` is still drifting with the 4 us filters. Faster filters alone cost ENC (402 e- at tt with a quarter of the resistance), so the filters keep their values and are bypassed only at power-up, and the servo's tail now follows a replica of Mf.
+
+## Bypass switches that never turned on
+
+The first power-on bypass of the bias filters used PMOS switches with their gates pulled to vss. The filtered lines sit far below vdd (vbp2 at 0.22 V and vbp3 at 0.34 V, because the diodes are small devices in strong inversion), so the switches had no gate drive and start-up at ss_hot did not change. The four switches are now NMOS with their gates on por.
+
+## Pole-zero residual raised by a servo that follows the dark current
+
+The replica-driven servo tail first ran at 16 times the replica current with a cap near 1 uA, and a 260 kOhm zero resistor in series with the integrating capacitor. Phase margin at 10 nA reached 69 to 75 degrees and start-up fell to 34 us, but at 60 nA the servo acted within each pulse. pz_residual_mismatch reached 3.39% at ss_cold, 60 nA and N = 40 (limit 3%), against 0.70% before. The zero resistor gave the servo a proportional kick during every pulse, and the tail at 60 nA was ten times the old one. The zero resistor was removed, the gain went to 12 and the cap to about 0.5 uA. The same case now gives 0.79% nominal, with 69 to 73 degrees at 10 nA and start-up of at most 38 us at the four corners (schematic runs with `signoff sim`).
