@@ -5,8 +5,8 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := csa_amp csa_follower csa_bias mf_unit pz_switch dark_servo
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CELLS := csa_core csa_bias mf_unit pz_switch dark_servo
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/csa_core_open.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -25,6 +25,14 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<)
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# open the core's loop for the loop bench
+# The merged core closes its loop inside the cell, so the bench gets a copy
+# whose feedback unit hangs on an extra port instead of out.
+build/xschem/csa_core_open.spice: build/xschem/csa_core.spice
+	sed -e 's/^\.subckt csa_core \(.*\)$$/.subckt csa_core_open \1 feedback/' \
+	  -e '/^X\(Mf\|Cf\) /s/ out\b/ feedback/g' $< > $@
+	@test $$(grep -c ' feedback' $@) -eq 3
 
 logic: build/logic/pz_decoder.vvp
 

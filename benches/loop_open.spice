@@ -1,4 +1,5 @@
 * Opened CSA loop
+.include $ROOT/build/xschem/csa_core_open.spice
 .include $ROOT/spice/pz_array.spice
 .include $ROOT/benches/fixture.spice
 
@@ -8,9 +9,7 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias vdd 0 ibias vbp2 vbp3 vcas vbn6 vref vbp csa_bias
-xamp vdd 0 in x vbp2 vbp3 vcas csa_amp
-xfollower vdd 0 x a vbn6 csa_follower
-xfeedback b in vgf mf_unit
+xcore vdd 0 in a vgf vbp2 vbp3 vcas vbn6 b csa_core_open
 xservo vdd 0 a vref vgf vbp dark_servo
 xarray vdd 0 a vgf pz en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
 + en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
@@ -19,9 +18,9 @@ xcode en0 en1 en2 en3 en4 en5 en6 en7 en8 en9
 + en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24
 + en25 en26 en27 en28 en29 vdd 0 thermometer npz={npz_used}
 
-* estimated wire loads as in csa_core and gercap_analog
+* estimated wire loads of the schematic core and gercap_analog
 cwire_in in 0 0.2p
-cwire_x x 0 0.1p
+cwire_x xcore.x 0 0.1p
 cwire_a a 0 0.3p
 cwire_vgf vgf 0 0.5p
 

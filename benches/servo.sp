@@ -1,5 +1,4 @@
 GERCAP servo loop testbench
-.include $ROOT/spice/csa_core.spice
 .include $ROOT/spice/pz_array.spice
 .include $ROOT/benches/fixture.spice
 
