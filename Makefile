@@ -5,14 +5,16 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := csa_core csa_bias mf_unit pz_switch dark_servo
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/csa_core_open.spice
+LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic demo check test signoff clean
+.PHONY: all netlists logic layout picture demo check test signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -33,6 +35,23 @@ build/xschem/csa_core_open.spice: build/xschem/csa_core.spice
 	sed -e 's/^\.subckt csa_core \(.*\)$$/.subckt csa_core_open \1 feedback/' \
 	  -e '/^X\(Mf\|Cf\) /s/ out\b/ feedback/g' $< > $@
 	@test $$(grep -c ' feedback' $@) -eq 3
+
+layout: $(LAYOUTS)
+
+# draw mf_unit and csa_core with the kit's generators
+# Magic leaves EXTBlock out of the resistor, so it is added to the GDS after.
+$(LAYOUTS) &: layout/csa_core.tcl layout/extblock.py
+	@rm -f $(LAYOUTS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@for gds in $(LAYOUTS); do test -s $$gds || { tail build/layout/magic.log; exit 1; }; done
+	for gds in $(LAYOUTS); do klayout -zz -r layout/extblock.py -rd gds=$$gds || exit 1; done
+
+# picture of the core for the documents
+picture: doc/csa_core_layout.png
+
+doc/csa_core_layout.png: build/layout/csa_core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 logic: build/logic/pz_decoder.vvp
 
