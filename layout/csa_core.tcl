@@ -148,6 +148,8 @@ box values ${plate_x}um 0um ${plate_x}um 0um
 magic::gencell sg13g2::cap_cmim cf {*}$parameters
 
 # collect the drains low on Mf and lift them to the top plate (d)
+# The stack stands over the ring's side, clear of the stripes' Metal2, and
+# the TopMetal1 tab is 2.2 um tall to take the via's 1.64 um pad.
 set in_x 4.4
 set in_y 2.0
 strap $mf {1 3} $in_y 1.3 [expr {$in_x + 0.2}]
@@ -177,13 +179,15 @@ pin g metal2 $x [expr {[dict get $mf top] + 1.0}]
 load csa_core -silent
 
 # place the NMOS row, every ring's bottom bar on y = 0
-# M1 has 32 fingers: the outer two are dummies tied to vss.
+# M1 has 32 fingers: the outer two are dummies tied to vss. The rings stand
+# about 1.4 um apart to let the Metal3 and Metal4 risers pass between them.
 set m1 [mos sg13_lv_nmos m1 0 0 20 0.5 32]
 set m4 [mos sg13_lv_nmos m4 31.5 0 10 0.3 6]
 set m6 [mos sg13_lv_nmos m6 39 0 10 0.5 10]
 set m5 [mos sg13_lv_nmos m5 51 0 20 0.5 15]
 
 # place the PMOS row, rings on y = 29
+# The 7 um channel under it carries the x bus on Metal3 and out on Metal5.
 set m2 [mos sg13_lv_pmos m2 38 29 10 1 7]
 set m3 [mos sg13_lv_pmos m3 51 29 10 1 6]
 
@@ -204,10 +208,11 @@ dict set parameters lmax 45
 box values 72um 0um 72um 0um
 magic::gencell sg13g2::cap_cmim cc {*}$parameters
 
-# place mf_unit over M1
+# place mf_unit over M1, its drains 4 um above M1's gates
 set unit_y 23.5
 box values 0um ${unit_y}um 0um ${unit_y}um
 getcell mf_unit
+identify unit
 
 # draw the supply rails under the rings' bottom bars
 rect metal1 -1.2 -1.5 118.2 0
@@ -284,7 +289,7 @@ rect metal1 68.3 -1.5 68.8 17
 stack 68.56 17.71 2 6
 rect metal6 67.7 16.7 72.9 18.75
 
-# tie Cc's bottom plate to the vss rail
+# tie Cc's bottom plate to the vss rail every 10 um
 rect metal5 72 -1.5 118.2 0.2
 foreach x {74 84 94 104 114} {
     stack $x -0.75 1 5
@@ -301,7 +306,7 @@ set x [gate_exit $m3 3 42.5]
 pin vbp3 metal2 $x 42.3
 
 # bring vgf from the unit's gate to the top edge
-findlabel mf_unit_0/g
+findlabel unit/g
 set x [lindex [box values] 0]
 set y [lindex [box values] 1]
 rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] 50.5
