@@ -105,10 +105,10 @@ proc strap {device indices y x1 x2} {
 }
 
 # Join the gate pads first to last on Metal2, on both ends. The pads alone
-# lack Metal2 area (M2.d). The bar runs 0.04 um inside the pads' inner
-# edge and 0.26 um beyond it, so that it keeps 0.21 um from the stripes'
-# ends, which come 0.25 um short of the pad centres. Dummy pads get a stub
-# outwards for the same reason, and Metal1 up to the ring's top bar.
+# lack Metal2 area (M2.d). The bar spans from 0.04 um inside the pad
+# centres to 0.26 um outside them, so that it keeps 0.21 um from the
+# stripes' ends, which stop 0.25 um short of the pad centres. Dummy pads
+# get a stub outwards for the same reason, and Metal1 up to the ring.
 proc gate_bus {device first last {dummies {}}} {
     set gates [dict get $device gates]
     foreach {y inner outer} [list [dict get $device gate_top] -0.04 0.26 \

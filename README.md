@@ -28,7 +28,7 @@ The units run saturated, so the pz level does not matter as long as it stays bel
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gercap.toml` on the schematic netlists of the leaf cells, with estimated wire loads on in, x, out, vgf and pz. No layout is drawn yet, so nothing here is extracted, and no figure comes from the model. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
+Every figure below comes from the `signoff run signoff/gercap.toml` made before the core was drawn, on the schematic netlists of the leaf cells, with estimated wire loads on in, x, out, vgf and pz. Nothing in this table is extracted, and no figure comes from the model. The figures on the drawn core follow in the next section. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
 
 | Row | Bench | Limit | tt | Worst | Where |
 |---|---|---|---|---|---|
@@ -49,13 +49,30 @@ Every figure below comes from `signoff run signoff/gercap.toml` on the schematic
 | INL, pz into 50 Ohm, N = 40 | inl_low_load | at most 2% | 0.38% | 0.93% | ff_hot |
 | Shaped peak over N Q, pz into 50 Ohm | channel_low_load | 0.85 to 1.1 | 0.94 | 0.91 | ff_hot, N = 10 |
 
-The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and normalised by the transimpedance at the shaper's centre frequency. The model agreement row and the decoder's OpenROAD rows are not built yet and stand in signoff/pending, together with the layout of the core and the faults that need it.
+The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and normalised by the transimpedance at the shaper's centre frequency. The model agreement row and the decoder's OpenROAD rows are not built yet and stand in signoff/pending, together with the fault that needs the model.
 
 The start-up time at ss_hot and 10 nA has only 1.1 us of margin. It is set by the servo, whose speed is bounded by its phase margin at 10 nA, and by the 4 us bias filters.
 
+## Layout of the core
+
+csa_core holds M1 to M6, Rc, Cc and one mf_unit, the same cell that every pole-zero unit uses. layout/csa_core.tcl draws both cells with the PDK's Magic device generators. The NMOS transistors stand in a row on the vss rail, each in its own substrate ring, and M1's 30 fingers have a dummy finger tied to vss at each end. M2 and M3 stand above them in n-well rings on the vdd rail. mf_unit sits over M1, so that in runs about 4 um from M1's gates to Mf's drains, and out reaches Cf's bottom plate on Metal5 from the other side. Cc and Rc close the row at the right.
+
+![Layout of csa_core](doc/csa_core_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC errors, kit's KLayout decks | 0 in csa_core and mf_unit | `signoff run signoff/csa_core.toml --only drc,lvs,pex` |
+| LVS | both cells match | same run |
+| Area | csa_core 6209 um², mf_unit 883 um² | same run |
+| Wiring capacitance, extracted | csa_core 387 fF (in 94, x 63, out 97 fF), mf_unit 32 fF | same run |
+| Rise 10 to 90% at tt, extracted | 5.56 ns (5.50 ns on the schematic without wire loads) | `signoff sim signoff/csa_core.toml rise --corner tt` |
+| ENC estimate at tt, extracted | 381 e- (377 e- on the schematic without wire loads) | `signoff sim signoff/gercap.toml noise --corner tt` |
+
+signoff/gercap.toml simulates every channel row on the extracted csa_core and mf_unit. The loop benches are the exception, because the drawn cell closes the CSA loop inside. They use csa_core_open, which the Makefile derives from the core's schematic netlist with the feedback unit's source on a port of its own, so the phase-margin rows are met on the schematic with estimated wire loads.
+
 ## Using it
 
-You need ngspice 45 with d_cosim and its Icarus shim, xschem, Icarus Verilog 13, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. The current first cut ends in SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
+You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. The current first cut ends in SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
 
 Run the channel at the typical corner and print its main figures:
 
@@ -65,14 +82,15 @@ Pass the tests (pytest on the measurement scripts, then `signoff run` on each co
 
     make check
 
-`make netlists` writes the leaf netlists from the xschem schematics in cells/ into build/xschem/, and `make logic` compiles the decoder for d_cosim. `signoff sim signoff/gercap.toml BENCH --corner tt` runs one bench at one corner.
+`make netlists` writes the leaf netlists from the xschem schematics in cells/ into build/xschem/, `make layout` draws csa_core and mf_unit into build/layout/, and `make logic` compiles the decoder for d_cosim. `make picture` renders the core's layout into doc/csa_core_layout.png. `signoff sim signoff/gercap.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Design files
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells in xschem: csa_amp, csa_follower, csa_bias, mf_unit, pz_switch, dark_servo |
-| spice/ | csa_core, pz_array (10 fixed and 30 switched units, each written out), gercap_analog, gercap_channel, and the decoder's co-simulation wrapper |
+| cells/ | leaf cells in xschem: csa_core, csa_bias, mf_unit, pz_switch, dark_servo |
+| spice/ | pz_array (10 fixed and 30 switched units, each written out), gercap_analog, gercap_channel, and the decoder's co-simulation wrapper |
+| layout/ | Magic script of csa_core and mf_unit, the EXTBlock fix for its GDS and the picture script |
 | rtl/ | pz_decoder in SystemVerilog |
 | tb/ | the decoder's self-checking Icarus testbench |
 | benches/ | ngspice testbenches and the shared fixture (APD model, injection, loads, code pins) |

@@ -45,3 +45,19 @@ With pz into 50 Ohm and N = 40, the 40 unit capacitors load out almost directly.
 ## Degenerated servo pair made start-up slower
 
 Start-up at ss_hot and 10 nA takes 48.9 us of the 50 us allowed, most of it in the servo's last approach. A servo pair with 490 kOhm of source degeneration at four times the tail current was tried, so that vgf would slew faster at the same small-signal gain. The degeneration also cut the OTA's DC gain by 11 dB, the servo crossover fell from 27 to 19 kHz, the error in Mf's drop grew by up to 8 mV, and start-up at the same corner rose to 53 us. The plain weak-inversion pair was kept.
+
+## Resistor missing from the extracted core
+
+The first LVS of the drawn core found no rppd, and left x and rc unmatched. Magic writes the resistor to GDS without its EXTBlock layer, and no resistor is extracted from a GDS without it. The layout build now adds EXTBlock over each rppd body and its contact heads, grown by 0.18 um as in Magic's own output rules.
+
+## Guard rings too close to the gates
+
+The transistors were first generated with gate contacts on the top end only. The generator's guard ring then came closer than 0.3 um to the lower gate ends, and the kit's deck reported 84 pSD.i and pSD.j errors in the core. Every transistor now has gate contacts on both ends, and the sources reach their rails through Metal3 straps instead of short ties down to the ring.
+
+## Gate pads short of Metal2 area
+
+The generator lands each gate contact on a Metal2 pad of 0.06 to 0.08 um², below the 0.144 um² minimum (M2.d). A Metal2 bar flush with the pads came 0.105 um from the ends of the source and drain stripes (M2.b). The bar now spans from 0.04 um inside the pad centres to 0.26 um outside them, which keeps it 0.21 um clear of the stripes.
+
+## Loop bench without a break point
+
+Once the amplifier, follower and feedback unit became one cell, the loop bench could no longer open the loop between the follower and the feedback unit. The Makefile now derives csa_core_open from the core's netlist, with the feedback unit's source on a port of its own, and the loop benches use it. The phase-margin rows are therefore simulated on the schematic of the core with estimated wire loads, not on its extraction.
