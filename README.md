@@ -67,6 +67,8 @@ csa_core holds M1 to M6, Rc, Cc and one mf_unit, the same cell that every pole-z
 | Wiring capacitance, extracted | csa_core 387 fF (in 94, x 63, out 97 fF), mf_unit 32 fF | same run |
 | Rise 10 to 90% at tt, extracted | 5.56 ns (5.50 ns on the schematic without wire loads) | `signoff sim signoff/csa_core.toml rise --corner tt` |
 | ENC estimate at tt, extracted | 381 e- (377 e- on the schematic without wire loads) | `signoff sim signoff/gercap.toml noise --corner tt` |
+| Rise, extracted, at most 15 ns | 5.56 ns at tt, 5.63 at ss_cold, 7.10 at ss_hot, 5.64 at ff_hot | `signoff run signoff/csa_core.toml`, SIGNOFF PASS in 56 CPU-seconds |
+| Planted layout fault (d1 via missing) | caught by LVS of csa_core | same run |
 
 signoff/gercap.toml simulates every channel row on the extracted csa_core and mf_unit. The loop benches are the exception, because the drawn cell closes the CSA loop inside. They use csa_core_open, which the Makefile derives from the core's schematic netlist with the feedback unit's source on a port of its own, so the phase-margin rows are met on the schematic with estimated wire loads.
 
