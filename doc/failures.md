@@ -61,3 +61,19 @@ The first power-on bypass of the bias filters used PMOS switches with their gate
 ## Pole-zero residual raised by a servo that follows the dark current
 
 The replica-driven servo tail first ran at 16 times the replica current with a cap near 1 uA, and a 260 kOhm zero resistor in series with the integrating capacitor. Phase margin at 10 nA reached 69 to 75 degrees and start-up fell to 34 us, but at 60 nA the servo acted within each pulse. pz_residual_mismatch reached 3.39% at ss_cold, 60 nA and N = 40 (limit 3%), against 0.70% before. The zero resistor gave the servo a proportional kick during every pulse, and the tail at 60 nA was ten times the old one. The zero resistor was removed, the gain went to 12 and the cap to about 0.5 uA. The same case now gives 0.79% nominal, with 69 to 73 degrees at 10 nA and start-up of at most 38 us at the four corners (schematic runs with `signoff sim`).
+
+## Resistor missing from the extracted core
+
+The first LVS of the drawn core found no rppd, and left x and rc unmatched. Magic writes the resistor to GDS without its EXTBlock layer, and no resistor is extracted from a GDS without it. The layout build now adds EXTBlock over each rppd body and its contact heads, grown by 0.18 um as in Magic's own output rules.
+
+## Guard rings too close to the gates
+
+The transistors were first generated with gate contacts on the top end only. The generator's guard ring then came closer than 0.3 um to the lower gate ends, and the kit's deck reported 84 pSD.i and pSD.j errors in the core. Every transistor now has gate contacts on both ends, and the sources reach their rails through Metal3 straps instead of short ties down to the ring.
+
+## Gate pads short of Metal2 area
+
+The generator lands each gate contact on a Metal2 pad of 0.06 to 0.08 um², below the 0.144 um² minimum (M2.d). A Metal2 bar flush with the pads came 0.105 um from the ends of the source and drain stripes (M2.b). The bar now spans from 0.04 um inside the pad centres to 0.26 um outside them, which keeps it 0.21 um clear of the stripes.
+
+## Loop bench without a break point
+
+Once the amplifier, follower and feedback unit became one cell, the loop bench could no longer open the loop between the follower and the feedback unit. The Makefile now derives csa_core_open from the core's netlist, with the feedback unit's source on a port of its own, and the loop benches use it. The phase-margin rows are therefore simulated on the schematic of the core with estimated wire loads, not on its extraction.
