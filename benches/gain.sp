@@ -1,5 +1,4 @@
 GERCAP pixel gain testbench
-.include $ROOT/spice/csa_core.spice
 .include $ROOT/spice/pz_array.spice
 .include $ROOT/spice/gercap_analog.spice
 .include $ROOT/benches/fixture.spice

@@ -142,7 +142,7 @@ showed it.
        first microseconds. Own targets 65 degrees and 40 us.
      - servo_margin and startup at every corner and crossing, 10 and
        60 nA; the review of the changed servo below
-     - SERVO_NOW
+     - 69 to 73 degrees at 10 nA and start-up of at most 38.4 us at the four corners; at the crossings at least 66.3 degrees and at most 40.3 us, so the start-up target is missed by 0.3 us at fast with wcs passives, 1.32 V, 85 C (signoff run and make crossings)
    * - 12
      - The channel bench injected 1.2 us after the decoder switched in up
        to 30 units, so the function rows at N = 40 judged a channel still
@@ -152,7 +152,7 @@ showed it.
        inject 40 us later. Out's spread over the 10 us before the pulse is
        a row of its own (at most 2 mV).
      - function_tt, function, channel_settled, channel_settled_low_load
-     - CHANNEL_NOW
+     - charge over N Q 0.987 to 0.992 at tt (0.96 before at N = 40), out's spread before the pulse at most 0.13 mV (signoff run)
    * - 13
      - Some operating points under mismatch at a crossing converged to a
        non-physical solution (vbn6 near -1e14 V, tens of mA from vdd).
@@ -162,7 +162,7 @@ showed it.
        current at the operating point lies outside 0.8 to 2.5 mA.
      - pz_residual_mismatch, gain_mismatch and mf_drop_mismatch at their
        corners, the crossing runs
-     - OP_NOW
+     - every run of signoff run gave a figure; 1.24 to 1.42 mA over the 40 gain samples at tt
    * - 14
      - 41 PMOS gates on vgf take about a third of out's swing during every
        pulse, so vgf is not a quiet node.
@@ -170,7 +170,7 @@ showed it.
      - The drawn core keeps vgf away from the input net. Mf and the units
        share vgf, so the cancellation holds.
      - pz_residual, inl
-     - VGF_NOW
+     - pz residual at most 0.83% and INL at most 0.47% on the extracted core (signoff run)
    * - 15
      - Mf is the largest noise source, then M1, then M2 and M3 together.
        M2 has about 0.5 V of drain voltage to spare.
@@ -178,7 +178,7 @@ showed it.
      - Source degeneration of M2 is the first lever where the extracted
        core misses the 450 e- stretch row.
      - enc, enc_stretch on the extracted core
-     - ENC_NOW
+     - 454 e- at ss_hot on the extracted core, 4 e- over the stretch row; 200 Ohm of M2 degeneration gave 439 e- in a trial on the schematic and is not built yet
    * - 16
      - The ENC estimate divided by the charge gain at the shaper's centre
        frequency and read about 3% low.

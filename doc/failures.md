@@ -77,3 +77,7 @@ The generator lands each gate contact on a Metal2 pad of 0.06 to 0.08 um², belo
 ## Loop bench without a break point
 
 Once the amplifier, follower and feedback unit became one cell, the loop bench could no longer open the loop between the follower and the feedback unit. The Makefile now derives csa_core_open from the core's netlist, with the feedback unit's source on a port of its own, and the loop benches use it. The phase-margin rows are therefore simulated on the schematic of the core with estimated wire loads, not on its extraction.
+
+## ENC stretch row missed after the corrected estimate
+
+Once the ENC estimate took its signal from the shaped peak, ss_hot read 454 e- on the extracted core, against the 450 e- stretch row. A trial on the schematic core put 200 Ohm of rppd in M2's source and 14 kOhm in the source of its bias diode MP2, so that the mirror ratio stays 70. M2's noise current falls, and ss_hot went to 439 e- (382 e- at tt), with 400 Ohm giving 437 e-. The resistor has to be drawn in the core, so it is not built yet and the stretch row stays missed.
