@@ -175,7 +175,7 @@ set x [gate_exit $mf 1 [expr {[dict get $mf top] + 1.2}]]
 pin g metal2 $x [expr {[dict get $mf top] + 1.0}]
 
 # csa_core: NMOS row on the vss rail, PMOS row on the vdd rail above it,
-# mf_unit over M1, Rc and Cc at the right
+# mf_unit over M1, Rc and Cc at the right, Rs above Rc
 load csa_core -silent
 
 # place the NMOS row, every ring's bottom bar on y = 0
@@ -198,6 +198,12 @@ dict set parameters l 1
 dict set parameters bar 0
 box values 67.5um 17um 67.5um 17um
 magic::gencell sg13g2::rppd rc {*}$parameters
+
+# place Rs over Rc, its ring's lower bar above the vdd rail
+dict set parameters w 4
+dict set parameters l 2.8
+box values 63.44um 29.66um 63.44um 29.66um
+magic::gencell sg13g2::rppd rs {*}$parameters
 
 # place Cc, 45 um square beyond the generator's 30 um default limit
 set parameters [sg13g2::cap_cmim_defaults]
@@ -235,8 +241,8 @@ stack -0.75 -0.75 1 3
 strap $m6 [range 0 10 2] 1.5 38.1 [expr {[stripe $m6 10] + 0.3}]
 rect metal3 38.1 -0.95 38.5 1.75
 stack 38.3 -0.75 1 3
-strap $m2 [range 0 6 2] 30.6 [expr {[stripe $m2 0] - 0.3}] [expr {[stripe $m3 6] + 0.3}]
-strap $m3 [range 0 6 2] 30.6 [stripe $m3 0] [stripe $m3 6]
+strap $m2 [range 0 6 2] 30.6 [expr {[stripe $m2 0] - 0.3}] [expr {[stripe $m2 6] + 0.3}]
+strap $m3 [range 0 6 2] 30.6 49.45 [expr {[stripe $m3 6] + 0.3}]
 rect metal3 49.45 28.1 49.85 30.85
 stack 49.65 28.3 1 3
 
@@ -283,6 +289,30 @@ strap $m5 [range 1 15 2] 14.3 [expr {[stripe $m5 1] - 0.3}] 66.6
 via 3 66.35 14.3
 rect metal4 66.1 14.3 66.6 28.3
 stack 66.35 28.3 1 4
+
+# route M2's source (s2) on Metal5 to the top of Rs, two cuts a level
+# for its 0.7 mA
+foreach x {45.7 46.5} {
+    stack $x 30.6 3 5
+}
+rect metal5 45.4 30.1 66.5 31.1
+findlabel rs/R1
+set y [lindex [box values] 1]
+rect metal5 64.6 30.1 66.5 [expr {$y + 0.3}]
+foreach x {65.0 66.0} {
+    stack $x $y 2 5
+}
+
+# feed the lower end of Rs from the vdd rail
+findlabel rs/R2
+set y [lindex [box values] 1]
+rect metal2 64.3 28.1 66.55 $y
+foreach x {64.6 65.3} {
+    via 1 $x 28.3
+}
+
+# tie the ring of Rs to vss through the ring of Rc
+rect metal1 67.85 19.95 68.2 29.7
 
 # tie Rc's ring to vss and lift its lower end to Cc's top plate
 rect metal1 68.3 -1.5 68.8 17
