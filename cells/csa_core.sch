@@ -60,7 +60,7 @@ T {sink: 0.25 mA, 25 bias units, drives 40 pF through a 50 Ohm pz load} 480 380 
 C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=Rs w=4e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 370 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 840 430 0 0 {name=l36 lab=s2}
-T {200 Ohm degenerates M2 against its own noise, 4 um wide for 4.8 mA} 900 380 0 0 0.2 0.2 {}
+T {200 Ohm degenerates M2, 4 um wide: rated 4.8 mA for its 0.7 mA} 900 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mf l=0.3u w=60u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l29 lab=out}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l30 lab=vgf}
