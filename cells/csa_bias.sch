@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {10 uA into the M2 diode} 480 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MP2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=sp2}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=p2}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=p2}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
-T {one M2 unit} 900 -20 0 0 0.2 0.2 {}
+T {one M2 unit, low Vov keeps MB2 saturated} 900 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5e-6 l=960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l13 lab=p2}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l14 lab=vbp2}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 400 1800 0 0 {name=l235 lab=por}
 C {devices/lab_pin.sym} 440 1830 0 1 {name=l236 lab=vbn6}
 C {devices/lab_pin.sym} 440 1800 0 1 {name=l237 lab=vss}
 T {start-up bypass of R6} 480 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1800 0 0 {name=RP2 w=0.5e-6 l=26.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1800 0 0 {name=RP2 w=0.5e-6 l=20.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 1770 0 0 {name=l238 lab=vdd}
 C {devices/lab_pin.sym} 840 1830 0 0 {name=l239 lab=sp2}
-T {14 kOhm, 70 times Rs, so the M2 mirror keeps its ratio} 900 1780 0 0 0.2 0.2 {}
+T {10.5 kOhm, 70 times Rs, so the M2 mirror keeps its ratio} 900 1780 0 0 0.2 0.2 {}

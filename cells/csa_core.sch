@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {input: 1 mA near weak inversion for gm 19 mS, L 0.5 um for 1/f and Vgs 0.28 V} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=M2 l=1u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=M2 l=1u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=s2}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=vbp2}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=d1}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
-T {bypass source: 0.7 mA, 70 bias units, high Vov keeps its noise low} 480 -20 0 0 0.2 0.2 {}
+T {bypass source: 0.7 mA, 70 bias units, noise held low by Rs} 480 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M4 l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=x}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=vcas}
@@ -57,10 +57,10 @@ C {devices/lab_pin.sym} 400 400 0 0 {name=l26 lab=vbn6}
 C {devices/lab_pin.sym} 440 430 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 440 400 0 1 {name=l28 lab=vss}
 T {sink: 0.25 mA, 25 bias units, drives 40 pF through a 50 Ohm pz load} 480 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=Rs w=4e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=Rs w=4e-6 l=2.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 370 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 840 430 0 0 {name=l36 lab=s2}
-T {200 Ohm degenerates M2, 4 um wide: rated 4.8 mA for its 0.7 mA} 900 380 0 0 0.2 0.2 {}
+T {150 Ohm degenerates M2, 4 um wide: rated 4.8 mA for its 0.7 mA} 900 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mf l=0.3u w=60u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l29 lab=out}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l30 lab=vgf}
