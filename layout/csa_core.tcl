@@ -188,8 +188,8 @@ set m5 [mos sg13_lv_nmos m5 51 0 20 0.5 15]
 
 # place the PMOS row, rings on y = 29
 # The 7 um channel under it carries the x bus on Metal3 and out on Metal5.
-set m2 [mos sg13_lv_pmos m2 38 29 10 1 7]
-set m3 [mos sg13_lv_pmos m3 51 29 10 1 6]
+set m2 [mos sg13_lv_pmos m2 38 29 10 1 14]
+set m3 [mos sg13_lv_pmos m3 60.66 29 10 1 6]
 
 # place Rc, bar contacts off (CntB.h1)
 set parameters [sg13g2::rppd_defaults]
@@ -199,10 +199,10 @@ dict set parameters bar 0
 box values 67.5um 17um 67.5um 17um
 magic::gencell sg13g2::rppd rc {*}$parameters
 
-# place Rs over Rc, its ring's lower bar above the vdd rail
+# place Rs between Rc and the vdd rail, right of M5
 dict set parameters w 4
-dict set parameters l 2.8
-box values 63.44um 29.66um 63.44um 29.66um
+dict set parameters l 2.04
+box values 66.3um 22.18um 66.3um 22.18um
 magic::gencell sg13g2::rppd rs {*}$parameters
 
 # place Cc, 45 um square beyond the generator's 30 um default limit
@@ -222,7 +222,7 @@ identify unit
 
 # draw the supply rails under the rings' bottom bars
 rect metal1 -1.2 -1.5 118.2 0
-rect metal1 37.5 27.6 67 29
+rect metal1 37.5 27.6 70.9 29
 pin vss metal1 0.5 -0.75
 pin vdd metal1 38.5 28.3
 
@@ -231,7 +231,7 @@ gate_bus $m1 1 30 {0 31}
 gate_bus $m4 0 5
 gate_bus $m6 0 9
 gate_bus $m5 0 14
-gate_bus $m2 0 6
+gate_bus $m2 0 13
 gate_bus $m3 0 5
 
 # join the sources to the rails
@@ -241,10 +241,10 @@ stack -0.75 -0.75 1 3
 strap $m6 [range 0 10 2] 1.5 38.1 [expr {[stripe $m6 10] + 0.3}]
 rect metal3 38.1 -0.95 38.5 1.75
 stack 38.3 -0.75 1 3
-strap $m2 [range 0 6 2] 30.6 [expr {[stripe $m2 0] - 0.3}] [expr {[stripe $m2 6] + 0.3}]
-strap $m3 [range 0 6 2] 30.6 49.45 [expr {[stripe $m3 6] + 0.3}]
-rect metal3 49.45 28.1 49.85 30.85
-stack 49.65 28.3 1 3
+strap $m2 [range 0 14 2] 30.6 [expr {[stripe $m2 0] - 0.3}] [expr {[stripe $m2 14] + 0.3}]
+strap $m3 [range 0 6 2] 30.6 59.11 [expr {[stripe $m3 6] + 0.3}]
+rect metal3 59.11 28.1 59.51 30.85
+stack 59.31 28.3 1 3
 
 # route in from M1's gates up to the unit's drain stack
 set x [gate_exit $m1 4 22.6]
@@ -258,7 +258,7 @@ strap $m4 [range 0 6 2] 3.3 [stripe $m4 0] [stripe $m4 6]
 via 3 37.8 3.3
 rect metal4 37.55 3.3 38.05 33.5
 via 3 37.8 33.5
-strap $m2 [range 1 7 2] 33.5 37.55 [expr {[stripe $m2 7] + 0.3}]
+strap $m2 [range 1 13 2] 33.5 37.55 [expr {[stripe $m2 13] + 0.3}]
 
 # route x from M4 to M5's gates, M3 and Rc
 strap $m4 [range 1 5 2] 7.3 [expr {[stripe $m4 1] - 0.3}] 35.8
@@ -268,9 +268,9 @@ via 3 35.6 22.45
 rect metal3 35.4 22.2 69 22.7
 set x [gate_exit $m5 7 22.6]
 via 2 $x 22.45
-via 3 56.3 22.45
-rect metal4 56.05 22.45 56.55 33.5
-via 3 56.3 33.5
+via 3 63 22.45
+rect metal4 62.75 22.45 63.25 33.5
+via 3 63 33.5
 strap $m3 [range 1 5 2] 33.5 [expr {[stripe $m3 1] - 0.3}] [expr {[stripe $m3 5] + 0.3}]
 rect metal3 68.31 19.07 68.81 22.7
 via 2 68.56 19.27
@@ -290,29 +290,30 @@ via 3 66.35 14.3
 rect metal4 66.1 14.3 66.6 28.3
 stack 66.35 28.3 1 4
 
-# route M2's source (s2) on Metal5 to the top of Rs, two cuts a level
-# for its 0.7 mA
+# route M2's source (s2) on Metal5 down to the lower end of Rs, two
+# cuts a level for its 0.7 mA
+# The stacks stand right of the x bus's end, 0.4 um clear of its Metal3.
 foreach x {45.7 46.5} {
     stack $x 30.6 3 5
 }
-rect metal5 45.4 30.1 66.5 31.1
-findlabel rs/R1
+rect metal5 45.4 30.1 70.9 31.1
+findlabel rs/R2
 set y [lindex [box values] 1]
-rect metal5 64.6 30.1 66.5 [expr {$y + 0.3}]
-foreach x {65.0 66.0} {
+rect metal5 69.1 [expr {$y - 0.3}] 70.9 31.1
+foreach x {69.6 70.4} {
     stack $x $y 2 5
 }
 
-# feed the lower end of Rs from the vdd rail
-findlabel rs/R2
+# feed the upper end of Rs from the vdd rail
+findlabel rs/R1
 set y [lindex [box values] 1]
-rect metal2 64.3 28.1 66.55 $y
-foreach x {64.6 65.3} {
+rect metal2 67.2 $y 69.0 28.5
+foreach x {67.6 68.4} {
     via 1 $x 28.3
 }
 
 # tie the ring of Rs to vss through the ring of Rc
-rect metal1 67.85 19.95 68.2 29.7
+rect metal1 67.85 19.95 68.2 22.3
 
 # tie Rc's ring to vss and lift its lower end to Cc's top plate
 rect metal1 68.3 -1.5 68.8 17
