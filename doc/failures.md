@@ -85,3 +85,17 @@ Once the ENC estimate took its signal from the shaped peak, ss_hot read 454 e- o
 ## Bias sink squeezed by the resistor in MP2's source
 
 The 14 kOhm resistor that keeps the M2 mirror's ratio lowers p2 by about 0.1 V, and at 1.08 V MB2 loses its drain voltage. At ss_hot p2 sits at 0.115 V against a saturation voltage of 0.158 V, so MB2 runs in its linear region. MP2 then carries 7.7 uA instead of 8.9 uA, and M2 runs at 0.50 mA instead of 0.55 mA. At ss_cold MB2 keeps only 17 mV above saturation, while M2 itself keeps 0.41 V of drain voltage to spare (operating points of the noise bench's deck, schematic core). The lower M1 current also lowers in by 2 to 4 mV against the fixed vref replica, and Mf's drop held by the servo grows by about 2.4 mV, to at most 58.0 mV of the 60 mV allowed over the 20 mismatch samples (`signoff sim signoff/gercap.toml servo --corner tt`, extracted core). Every row still passes, and the lower M2 current costs no noise, so the 200 Ohm and 14 kOhm pair was kept. A 100 Ohm and 7 kOhm pair keeps MB2 saturated at ss_hot for 5 e- more at that corner on the schematic core (439 e- instead of 434 e-).
+
+## Bias sink saturated again at half M2's current density
+
+MB2 lost its drain voltage because M2 and its bias diode MP2 ran at a high current density, chosen so that a large overdrive would keep M2's noise current low. MP2's source-gate voltage was near 0.85 V at ss_hot, so p2 sat close to vss once the resistor in its source took its share. M2 is now 140/1 um (14 fingers of 10 um) and MP2 2/1 um, the same ratio of 70 at half the density, and Rs degenerates M2's larger gm. MP2's source-gate voltage fell to 0.74 V at ss_hot. With 200 Ohm and 14 kOhm this still left MB2 only 46 mV above saturation at that corner, so the pair was cut to 150 Ohm and 10.5 kOhm. That raised p2 to 0.235 V for 3 e- more (437 e- instead of 434 e- at ss_hot on the schematic core). In the drawn core M3 moved right beside the wider M2, and Rs moved down between Rc and the vdd rail, so the area stays 6209 um².
+
+The margins below are Vds minus the model's Vdsat, from the operating point of the noise bench's deck on the extracted core. MP2 is a diode and M2 keeps more than 0.4 V at every corner.
+
+| Device | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| MB2 | 240 mV | 129 mV | 77 mV |
+| M1 | 116 mV | 124 mV | 94 mV |
+| M2 | 552 mV | 488 mV | 420 mV |
+
+MP2 now carries 9.0 uA and M2 0.61 mA at ss_hot. The ENC estimate on the extracted core is 384 e- at tt, 370 e- at ss_cold, 442 e- at ss_hot (454 e- before Rs was drawn) and 420 e- at ff_hot (`signoff sim signoff/gercap.toml noise --corner X`), so the 450 e- stretch row is met at every corner. Mf's drop held by the servo spreads from 35.3 to 53.5 mV over the 20 mismatch samples at tt, and power at tt is 1.70 mW.
