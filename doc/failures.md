@@ -80,11 +80,11 @@ Once the amplifier, follower and feedback unit became one cell, the loop bench c
 
 ## ENC stretch row missed after the corrected estimate
 
-Once the ENC estimate took its signal from the shaped peak, ss_hot read 454 e- on the extracted core, against the 450 e- stretch row. A trial on the schematic core put 200 Ohm of rppd in M2's source and 14 kOhm in the source of its bias diode MP2, so that the mirror ratio stays 70. M2's noise current falls, and ss_hot went to 439 e- (382 e- at tt), with 400 Ohm giving 437 e-. The resistor has to be drawn in the core, so it is not built yet and the stretch row stays missed.
+Once the ENC estimate took its signal from the shaped peak, ss_hot read 454 e- on the extracted core, against the 450 e- stretch row. A trial on the schematic core put 200 Ohm of rppd in M2's source and 14 kOhm in the source of its bias diode MP2, so that the mirror ratio stays 70. M2's noise current falls, and ss_hot went to 439 e- (382 e- at tt), with 400 Ohm giving 437 e-. The resistor was then drawn in the core, which took the two fixes below.
 
 ## Bias sink squeezed by the resistor in MP2's source
 
-The 14 kOhm resistor that keeps the M2 mirror's ratio lowers p2 by about 0.1 V, and at 1.08 V MB2 loses its drain voltage. At ss_hot p2 sits at 0.115 V against a saturation voltage of 0.158 V, so MB2 runs in its linear region. MP2 then carries 7.7 uA instead of 8.9 uA, and M2 runs at 0.50 mA instead of 0.55 mA. At ss_cold MB2 keeps only 17 mV above saturation, while M2 itself keeps 0.41 V of drain voltage to spare (operating points of the noise bench's deck, schematic core). The lower M1 current also lowers in by 2 to 4 mV against the fixed vref replica, and Mf's drop held by the servo grows by about 2.4 mV, to at most 58.0 mV of the 60 mV allowed over the 20 mismatch samples (`signoff sim signoff/gercap.toml servo --corner tt`, extracted core). Every row still passes, and the lower M2 current costs no noise, so the 200 Ohm and 14 kOhm pair was kept. A 100 Ohm and 7 kOhm pair keeps MB2 saturated at ss_hot for 5 e- more at that corner on the schematic core (439 e- instead of 434 e-).
+The 14 kOhm resistor that keeps the M2 mirror's ratio lowers p2 by about 0.1 V, and at 1.08 V MB2 loses its drain voltage. At ss_hot p2 sits at 0.115 V against a saturation voltage of 0.158 V, so MB2 runs in its linear region. MP2 then carries 7.7 uA instead of 8.9 uA, and M2 runs at 0.50 mA instead of 0.55 mA. At ss_cold MB2 keeps only 17 mV above saturation, while M2 itself keeps 0.41 V of drain voltage to spare (operating points of the noise bench's deck, schematic core). The lower M1 current also lowers in by 2 to 4 mV against the fixed vref replica, and Mf's drop held by the servo grows by about 2.4 mV, to at most 58.0 mV of the 60 mV allowed over the 20 mismatch samples (`signoff sim signoff/gercap.toml servo --corner tt`, extracted core). Every row still passed, but a bias mirror out of saturation makes M2's current depend on the supply and the corner, so the densities were changed as below. A 100 Ohm and 7 kOhm pair would have kept MB2 just saturated at ss_hot for 5 e- more at that corner on the schematic core (439 e- instead of 434 e-).
 
 ## Bias sink saturated again at half M2's current density
 
