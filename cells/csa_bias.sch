@@ -155,7 +155,13 @@ C {devices/lab_pin.sym} 20 1770 0 1 {name=l230 lab=vc0}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l231 lab=por}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l232 lab=vcas}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l233 lab=vss}
-T {start-up bypass of RCF} 60 1780 0 0 0.2 0.2 {}
+T {start-up bypass of RCF, with MSCP} 60 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=MSCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1770 0 1 {name=l300 lab=vc0}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l301 lab=pb}
+C {devices/lab_pin.sym} 860 1830 0 1 {name=l302 lab=vcas}
+C {devices/lab_pin.sym} 860 1800 0 1 {name=l303 lab=vdd}
+T {vcas sits near 0.65 V, where MSC alone has too little drive at ss and 1.08 V} 900 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1800 0 0 {name=MS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 1770 0 1 {name=l234 lab=ibias}
 C {devices/lab_pin.sym} 400 1800 0 0 {name=l235 lab=por}

@@ -29,6 +29,7 @@ BENCHES = [
     ("noise", "csa_core"),
     ("inl", "csa_core and pz_array"),
     ("servo", "dark_servo"),
+    ("servo_n40", "dark_servo"),
     ("startup", "csa_bias and dark_servo"),
     ("residual", "pz_array"),
     ("channel", "pz_decoder, pz_switch and the whole channel"),
