@@ -187,3 +187,75 @@ showed it.
        taken from the complex transimpedance.
      - enc, its tests (ideal integrator and finite decay in closed form)
      - 394 e- at tt on the schematic, 381 e- by the old reading
+
+Review of the changed servo
+---------------------------
+
+The replica-fed servo tail and the power-on bypass of the bias filters changed
+the architecture, so they were reviewed before the issue closed by one
+reviewer who had no part in them, given the specification and the changed
+design. The reviewer worked start-up at both ends of dark current at the four
+corners and four crossings, with supply ramps of 0.1 to 100 us and with ibias
+late, a change of N through the decoder in both directions, bursts of twenty
+100 fC pulses 1 us and 300 ns apart, steps of dark current, a supply dip and
+a short power cycle, all on the schematic netlists. No case broke a locked
+limit. The faults shown, and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - S1
+     - The vcas bypass MSC, one NMOS passing vc0 near 0.65 V, has too little
+       gate drive at ss and 1.08 V. vcas was 92 mV short at release at
+       ss_cold, and start-up there took 37.6 us instead of 21 us with an
+       ideal switch.
+     - serious
+     - MSCP, a PMOS driven by pb, makes MSC a transmission gate.
+     - startup at every corner and crossing
+     - S1_NOW
+   * - S2
+     - The servo bench fixed N = 40, while N = 10 has 3 to 4 degrees less
+       margin: 60.5 degrees at fast, 1.32 V, -10 C and 10 nA, and 56.6
+       degrees over 20 mismatch samples there.
+     - serious
+     - The locked servo bench now runs N = 10, and servo_n40 keeps N = 40
+       as an own row. The tail mirror went from 12 to 9 times the replica.
+     - servo_margin (N = 10), servo_margin_n40, crossings
+     - S2_NOW
+   * - S3
+     - Start-up took 40.3 us at fast with wcs passives, 1.32 V, 85 C and
+       10 nA, against the 40 us target. vgf overshoots its target by 9 mV,
+       and above it the replica-fed tail shrinks.
+     - minor
+     - None beyond S1 and S2. At that crossing the wcs resistor in the vref
+       replica raises Mf's drop to 58 mV, and out can climb at most
+       10 mV/us at 10 nA. A larger tail or a fixed tail floor shortened it
+       to 38 us in trial runs but cost the margin target.
+     - startup at the crossings
+     - S3_NOW
+   * - S4
+     - The power-on circuit detects supply slew, not level. With a 10 us
+       ramp por does not fire at ss with bcs passives and -10 C, and with
+       100 us it never fires. The bias then settles through its filters.
+     - minor
+     - None. The channel still settles within 37 us after the end of a
+       10 us ramp and within 25 us after a 100 us ramp, inside the 50 us
+       limit. The README states the ramp it needs.
+     - the reviewer's ramp runs
+     - recorded
+   * - S5
+     - The description of the tail was wrong. ML (1/10 um on vbp) sits in
+       its triode region and degenerates MT, so the tail was 2.9 to 7.7
+       times the replica, not 12, and rose 2.1 to 2.4 times from 10 to
+       60 nA. The replica carries 0.99 to 1.62 times Mf's current.
+     - minor
+     - The sizing comments and the README now give the measured ratios.
+     - servo bench with ammeters on the tail and replica
+     - 67 to 107 nA at 10 nA, 166 to 231 nA at 60 nA

@@ -65,3 +65,11 @@ def test_no_row_refused():
     print("crossings: output without a row")
     with pytest.raises(crossings.CrossingError, match="no row was judged"):
         crossings.parse_rows("servo tt idark=10n: pm_deg=70\n", "servo", "tt")
+
+
+def test_schematic_cells_read():
+    print("crossings: the cells signoff sim left schematic")
+    text = "Not a sign-off. Schematic of csa_bias, dark_servo, pz_switch; runs in build/x\n"
+    match = crossings.SCHEMATIC.search(text)
+    assert match["cells"] == "csa_bias, dark_servo, pz_switch"
+    assert crossings.SCHEMATIC.search("Not a sign-off. Runs in build/x\n") is None

@@ -14,53 +14,57 @@ Run: `make crossings` on 2026-12-23, one `signoff sim` per bench and crossing wi
 
 | Bench | Block | Row | Crossing | Figure | Limit | Verdict | Netlist | Worst at |
 |---|---|---|---|---|---|---|---|---|
-| rise | csa_core | rise | ff_low_hot | 6.3965 ns | at most 15 | met | schematic | - |
-| rise | csa_core | rise | ff_high_cold | 4.64618 ns | at most 15 | met | schematic | - |
-| rise | csa_core | rise | ss_bcs_cold | 5.35057 ns | at most 15 | met | schematic | - |
-| rise | csa_core | rise | ff_wcs_hot | 6.04978 ns | at most 15 | met | schematic | - |
-| loop | csa_core | phase_margin | ff_low_hot | 93.0052 deg | at least 55 | met | schematic | cdet=2p npz=10 |
-| loop | csa_core | phase_margin | ff_high_cold | 95.7877 deg | at least 55 | met | schematic | cdet=2p npz=40 |
-| loop | csa_core | phase_margin | ss_bcs_cold | 96.6153 deg | at least 55 | met | schematic | cdet=2p npz=40 |
-| loop | csa_core | phase_margin | ff_wcs_hot | 99.3764 deg | at least 55 | met | schematic | cdet=2p npz=40 |
-| noise | csa_core | enc | ff_low_hot | 446.388 e- | at most 650 | met | schematic | - |
-| noise | csa_core | enc_stretch | ff_low_hot | 446.388 e- | at most 450 | met | schematic | - |
-| noise | csa_core | enc | ff_high_cold | 359.702 e- | at most 650 | met | schematic | - |
-| noise | csa_core | enc_stretch | ff_high_cold | 359.702 e- | at most 450 | met | schematic | - |
-| noise | csa_core | enc | ss_bcs_cold | 389.013 e- | at most 650 | met | schematic | - |
-| noise | csa_core | enc_stretch | ss_bcs_cold | 389.013 e- | at most 450 | met | schematic | - |
-| noise | csa_core | enc | ff_wcs_hot | 422.675 e- | at most 650 | met | schematic | - |
-| noise | csa_core | enc_stretch | ff_wcs_hot | 422.675 e- | at most 450 | met | schematic | - |
-| inl | csa_core and pz_array | inl | ff_low_hot | 0.128161 % | at most 2 | met | schematic | npz=40 |
-| inl | csa_core and pz_array | inl_150 | ff_low_hot | 0.123555 % | at most 2 | met | schematic | npz=40 |
-| inl | csa_core and pz_array | inl | ff_high_cold | 0.091883 % | at most 2 | met | schematic | npz=10 |
-| inl | csa_core and pz_array | inl_150 | ff_high_cold | 0.206044 % | at most 2 | met | schematic | npz=40 |
-| inl | csa_core and pz_array | inl | ss_bcs_cold | 0.678694 % | at most 2 | met | schematic | npz=40 |
-| inl | csa_core and pz_array | inl_150 | ss_bcs_cold | 1.21531 % | at most 2 | met | schematic | npz=40 |
-| inl | csa_core and pz_array | inl | ff_wcs_hot | 0.270998 % | at most 2 | met | schematic | npz=40 |
-| inl | csa_core and pz_array | inl_150 | ff_wcs_hot | 0.266036 % | at most 2 | met | schematic | npz=40 |
-| servo | dark_servo | servo_margin | ff_low_hot | 77.6433 deg | at least 55 | met | schematic | idark=10n |
-| servo | dark_servo | servo_margin | ff_high_cold | 66.3325 deg | at least 55 | met | schematic | idark=10n |
-| servo | dark_servo | servo_margin | ss_bcs_cold | 75.3386 deg | at least 55 | met | schematic | idark=10n |
-| servo | dark_servo | servo_margin | ff_wcs_hot | 66.3124 deg | at least 55 | met | schematic | idark=10n |
-| startup | csa_bias and dark_servo | startup | ff_low_hot | 25.9401 us | at most 50 | met | schematic | idark=10n |
-| startup | csa_bias and dark_servo | startup | ff_high_cold | 25.4693 us | at most 50 | met | schematic | idark=10n |
-| startup | csa_bias and dark_servo | startup | ss_bcs_cold | 18.1229 us | at most 50 | met | schematic | idark=10n |
-| startup | csa_bias and dark_servo | startup | ff_wcs_hot | 40.3293 us | at most 50 | met | schematic | idark=10n |
-| residual | pz_array | pz_residual | ff_low_hot | 0.625226 % | at most 3 | met | schematic | idark=60n npz=40 |
-| residual | pz_array | pz_residual | ff_high_cold | 0.482544 % | at most 3 | met | schematic | idark=60n npz=40 |
-| residual | pz_array | pz_residual | ss_bcs_cold | 0.676494 % | at most 3 | met | schematic | idark=60n npz=40 |
-| residual | pz_array | pz_residual | ff_wcs_hot | 0.779435 % | at most 3 | met | schematic | idark=60n npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_low_hot | 0.935788 | at least 0.85, at most 1.1 | met | schematic | npz=10 |
-| channel | pz_decoder, pz_switch and the whole channel | function | ff_low_hot | 0.935788 | at least 0.85, at most 1.1 | met | schematic | npz=10 |
-| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_low_hot | 0.0273 mV | at most 2 | met | schematic | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_high_cold | 1.01062 | at least 0.85, at most 1.1 | met | schematic | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function | ff_high_cold | 1.01062 | at least 0.85, at most 1.1 | met | schematic | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_high_cold | 0.0005 mV | at most 2 | met | schematic | npz=10 |
-| channel | pz_decoder, pz_switch and the whole channel | function_tt | ss_bcs_cold | 1.00191 | at least 0.85, at most 1.1 | met | schematic | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function | ss_bcs_cold | 1.00191 | at least 0.85, at most 1.1 | met | schematic | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ss_bcs_cold | 0.0223 mV | at most 2 | met | schematic | npz=10 |
-| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_wcs_hot | 0.951101 | at least 0.85, at most 1.1 | met | schematic | npz=25 |
-| channel | pz_decoder, pz_switch and the whole channel | function | ff_wcs_hot | 0.951101 | at least 0.85, at most 1.1 | met | schematic | npz=25 |
-| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_wcs_hot | 0.0157 mV | at most 2 | met | schematic | npz=40 |
+| rise | csa_core | rise | ff_low_hot | 6.01436 ns | at most 15 | met | schematic | - |
+| rise | csa_core | rise | ff_high_cold | 4.41444 ns | at most 15 | met | schematic | - |
+| rise | csa_core | rise | ss_bcs_cold | 5.10065 ns | at most 15 | met | schematic | - |
+| rise | csa_core | rise | ff_wcs_hot | 5.74542 ns | at most 15 | met | schematic | - |
+| loop | csa_core | phase_margin | ff_low_hot | 91.566 deg | at least 55 | met | schematic | cdet=2p npz=10 |
+| loop | csa_core | phase_margin | ff_high_cold | 94.1808 deg | at least 55 | met | schematic | cdet=2p npz=40 |
+| loop | csa_core | phase_margin | ss_bcs_cold | 95.1935 deg | at least 55 | met | schematic | cdet=2p npz=40 |
+| loop | csa_core | phase_margin | ff_wcs_hot | 97.8801 deg | at least 55 | met | schematic | cdet=2p npz=40 |
+| noise | csa_core | enc | ff_low_hot | 436.626 e- | at most 650 | met | schematic | - |
+| noise | csa_core | enc_stretch | ff_low_hot | 436.626 e- | at most 450 | met | schematic | - |
+| noise | csa_core | enc | ff_high_cold | 350.779 e- | at most 650 | met | schematic | - |
+| noise | csa_core | enc_stretch | ff_high_cold | 350.779 e- | at most 450 | met | schematic | - |
+| noise | csa_core | enc | ss_bcs_cold | 383.049 e- | at most 650 | met | schematic | - |
+| noise | csa_core | enc_stretch | ss_bcs_cold | 383.049 e- | at most 450 | met | schematic | - |
+| noise | csa_core | enc | ff_wcs_hot | 407.393 e- | at most 650 | met | schematic | - |
+| noise | csa_core | enc_stretch | ff_wcs_hot | 407.393 e- | at most 450 | met | schematic | - |
+| inl | csa_core and pz_array | inl | ff_low_hot | 0.138132 % | at most 2 | met | schematic | npz=40 |
+| inl | csa_core and pz_array | inl_150 | ff_low_hot | 0.14206 % | at most 2 | met | schematic | npz=40 |
+| inl | csa_core and pz_array | inl | ff_high_cold | 0.125052 % | at most 2 | met | schematic | npz=10 |
+| inl | csa_core and pz_array | inl_150 | ff_high_cold | 0.26054 % | at most 2 | met | schematic | npz=40 |
+| inl | csa_core and pz_array | inl | ss_bcs_cold | 0.657679 % | at most 2 | met | schematic | npz=10 |
+| inl | csa_core and pz_array | inl_150 | ss_bcs_cold | 1.12452 % | at most 2 | met | schematic | npz=40 |
+| inl | csa_core and pz_array | inl | ff_wcs_hot | 0.255863 % | at most 2 | met | schematic | npz=40 |
+| inl | csa_core and pz_array | inl_150 | ff_wcs_hot | 0.267589 % | at most 2 | met | schematic | npz=40 |
+| servo | dark_servo | servo_margin | ff_low_hot | 80.6483 deg | at least 55 | met | schematic | idark=10n |
+| servo | dark_servo | servo_margin | ff_high_cold | 66.2133 deg | at least 55 | met | schematic | idark=10n |
+| servo | dark_servo | servo_margin | ss_bcs_cold | 76.8357 deg | at least 55 | met | schematic | idark=10n |
+| servo | dark_servo | servo_margin | ff_wcs_hot | 67.9323 deg | at least 55 | met | schematic | idark=10n |
+| servo_n40 | dark_servo | servo_margin_n40 | ff_low_hot | 82.8908 deg | at least 55 | met | schematic | idark=10n |
+| servo_n40 | dark_servo | servo_margin_n40 | ff_high_cold | 69.6101 deg | at least 55 | met | schematic | idark=10n |
+| servo_n40 | dark_servo | servo_margin_n40 | ss_bcs_cold | 78.6008 deg | at least 55 | met | schematic | idark=10n |
+| servo_n40 | dark_servo | servo_margin_n40 | ff_wcs_hot | 70.8068 deg | at least 55 | met | schematic | idark=10n |
+| startup | csa_bias and dark_servo | startup | ff_low_hot | 29.6754 us | at most 50 | met | schematic | idark=10n |
+| startup | csa_bias and dark_servo | startup | ff_high_cold | 16.6491 us | at most 50 | met | schematic | idark=10n |
+| startup | csa_bias and dark_servo | startup | ss_bcs_cold | 23.6211 us | at most 50 | met | schematic | idark=10n |
+| startup | csa_bias and dark_servo | startup | ff_wcs_hot | 40.214 us | at most 50 | met | schematic | idark=10n |
+| residual | pz_array | pz_residual | ff_low_hot | 0.657259 % | at most 3 | met | schematic | idark=60n npz=40 |
+| residual | pz_array | pz_residual | ff_high_cold | 0.497733 % | at most 3 | met | schematic | idark=60n npz=40 |
+| residual | pz_array | pz_residual | ss_bcs_cold | 0.686648 % | at most 3 | met | schematic | idark=60n npz=40 |
+| residual | pz_array | pz_residual | ff_wcs_hot | 0.798005 % | at most 3 | met | schematic | idark=60n npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_low_hot | 0.927556 | at least 0.85, at most 1.1 | met | schematic | npz=10 |
+| channel | pz_decoder, pz_switch and the whole channel | function | ff_low_hot | 0.927556 | at least 0.85, at most 1.1 | met | schematic | npz=10 |
+| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_low_hot | 0.1123 mV | at most 2 | met | schematic | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_high_cold | 1.00753 | at least 0.85, at most 1.1 | met | schematic | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function | ff_high_cold | 1.00753 | at least 0.85, at most 1.1 | met | schematic | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_high_cold | 0.0004 mV | at most 2 | met | schematic | npz=10 |
+| channel | pz_decoder, pz_switch and the whole channel | function_tt | ss_bcs_cold | 0.996802 | at least 0.85, at most 1.1 | met | schematic | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function | ss_bcs_cold | 0.996802 | at least 0.85, at most 1.1 | met | schematic | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ss_bcs_cold | 0.022 mV | at most 2 | met | schematic | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_wcs_hot | 0.946081 | at least 0.85, at most 1.1 | met | schematic | npz=25 |
+| channel | pz_decoder, pz_switch and the whole channel | function | ff_wcs_hot | 0.946081 | at least 0.85, at most 1.1 | met | schematic | npz=25 |
+| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_wcs_hot | 0.0303 mV | at most 2 | met | schematic | npz=40 |
 
-48 row results, 0 not met.
+52 row results, 0 not met.
