@@ -135,14 +135,15 @@ showed it.
        apart. Start-up at ss_hot and 10 nA took 48.9 of its 50 us, and the
        servo's phase margin at 10 nA was 60 degrees at tt.
      - serious
-     - The servo's tail is 12 times the current of a replica of Mf biased
+     - The servo's tail is mirrored from a replica of Mf biased
        at the servo's target, capped near 0.5 uA, so the crossover follows
        Mf's pole and the tail grows while vgf is far below its target. A
        power-on circuit in csa_bias bypasses the four bias filters for the
-       first microseconds. Own targets 65 degrees and 40 us.
+       first microseconds. Own targets 65 degrees and 40 us. The tail
+       was cut to nine times the replica after the review below.
      - servo_margin and startup at every corner and crossing, 10 and
        60 nA; the review of the changed servo below
-     - 69 to 73 degrees at 10 nA and start-up of at most 38.4 us at the four corners; at the crossings at least 66.3 degrees and at most 40.3 us, so the start-up target is missed by 0.3 us at fast with wcs passives, 1.32 V, 85 C (signoff run and make crossings)
+     - at least 70 degrees at 10 nA and N = 10, start-up of at most 35.7 us at the four corners; at the crossings at least 66.2 degrees and at most 40.2 us, so the start-up target is missed by 0.2 us at fast with wcs passives, 1.32 V, 85 C (signoff run and make crossings)
    * - 12
      - The channel bench injected 1.2 us after the decoder switched in up
        to 30 units, so the function rows at N = 40 judged a channel still
@@ -152,7 +153,7 @@ showed it.
        inject 40 us later. Out's spread over the 10 us before the pulse is
        a row of its own (at most 2 mV).
      - function_tt, function, channel_settled, channel_settled_low_load
-     - charge over N Q 0.987 to 0.992 at tt (0.96 before at N = 40), out's spread before the pulse at most 0.13 mV (signoff run)
+     - charge over N Q 0.98 to 0.99 at tt (0.96 before at N = 40), out's spread before the pulse at most 0.36 mV (signoff run)
    * - 13
      - Some operating points under mismatch at a crossing converged to a
        non-physical solution (vbn6 near -1e14 V, tens of mA from vdd).
@@ -162,7 +163,7 @@ showed it.
        current at the operating point lies outside 0.8 to 2.5 mA.
      - pz_residual_mismatch, gain_mismatch and mf_drop_mismatch at their
        corners, the crossing runs
-     - every run of signoff run gave a figure; 1.24 to 1.42 mA over the 40 gain samples at tt
+     - every run of signoff run gave a figure; idle supply current 1.41 mA at tt, 1.26 to 1.56 mA at the corners
    * - 14
      - 41 PMOS gates on vgf take about a third of out's swing during every
        pulse, so vgf is not a quiet node.
@@ -170,7 +171,7 @@ showed it.
      - The drawn core keeps vgf away from the input net. Mf and the units
        share vgf, so the cancellation holds.
      - pz_residual, inl
-     - pz residual at most 0.83% and INL at most 0.47% on the extracted core (signoff run)
+     - pz residual at most 0.79% and INL at most 0.49% on the extracted core (signoff run)
    * - 15
      - Mf is the largest noise source, then M1, then M2 and M3 together.
        M2 has about 0.5 V of drain voltage to spare.
@@ -178,7 +179,7 @@ showed it.
      - Source degeneration of M2 is the first lever where the extracted
        core misses the 450 e- stretch row.
      - enc, enc_stretch on the extracted core
-     - 454 e- at ss_hot on the extracted core, 4 e- over the stretch row; 200 Ohm of M2 degeneration gave 439 e- in a trial on the schematic and is not built yet
+     - M2 at half its current density (140/1 um) with 150 Ohm in its source and 10.5 kOhm in MP2's: 442 e- at ss_hot on the extracted core (454 e- before), so the stretch row is met at every corner
    * - 16
      - The ENC estimate divided by the charge gain at the shaper's centre
        frequency and read about 3% low.
@@ -219,7 +220,7 @@ limit. The faults shown, and what was done:
      - serious
      - MSCP, a PMOS driven by pb, makes MSC a transmission gate.
      - startup at every corner and crossing
-     - S1_NOW
+     - start-up at ss_cold 22.5 us at 10 nA (was 37.6), signoff run
    * - S2
      - The servo bench fixed N = 40, while N = 10 has 3 to 4 degrees less
        margin: 60.5 degrees at fast, 1.32 V, -10 C and 10 nA, and 56.6
@@ -228,7 +229,7 @@ limit. The faults shown, and what was done:
      - The locked servo bench now runs N = 10, and servo_n40 keeps N = 40
        as an own row. The tail mirror went from 12 to 9 times the replica.
      - servo_margin (N = 10), servo_margin_n40, crossings
-     - S2_NOW
+     - servo_margin at least 70 degrees at N = 10 and 73 at N = 40 at the corners, at least 66.2 degrees at the crossings
    * - S3
      - Start-up took 40.3 us at fast with wcs passives, 1.32 V, 85 C and
        10 nA, against the 40 us target. vgf overshoots its target by 9 mV,
@@ -239,7 +240,7 @@ limit. The faults shown, and what was done:
        10 mV/us at 10 nA. A larger tail or a fixed tail floor shortened it
        to 38 us in trial runs but cost the margin target.
      - startup at the crossings
-     - S3_NOW
+     - 40.2 us at that crossing, 0.2 us over the target; locked limit 50 us
    * - S4
      - The power-on circuit detects supply slew, not level. With a 10 us
        ramp por does not fire at ss with bcs passives and -10 C, and with

@@ -28,62 +28,63 @@ The units run saturated, so the pz level does not matter as long as it stays bel
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed, except the pixel-gain row, which comes from `signoff sim signoff/gercap.toml gain --corner tt` after its bench was mended. csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. No figure comes from the model. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
+Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (47 CPU-minutes, 6.6 minutes on 8 cores). csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. No figure comes from the model. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
 
 | Row | Bench | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|---|
-| ENC estimate, CR-RC 50 ns | noise | at most 650 e- (stretch 450) | 394 e- | 454 e- | ss_hot | extracted core |
-| INL, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.08% | 0.47% | ss_cold, N = 40 | extracted core |
-| INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.09% | 0.77% | ss_cold, N = 10 | extracted core |
-| Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.6 ns | 7.1 ns | ss_hot | extracted core |
+| ENC estimate, CR-RC 50 ns | noise | at most 650 e- (stretch 450) | 384 e- | 442 e- | ss_hot | extracted core |
+| INL, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.05% | 0.49% | ss_cold, N = 10 | extracted core |
+| INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.11% | 0.75% | ss_cold, N = 40 | extracted core |
+| Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.4 ns | 6.9 ns | ss_hot | extracted core |
 | Loop phase margin, 2 to 8 pF | loop | at least 55 deg | 95 deg | 92 deg | ff_hot, 2 pF | schematic |
-| pz residual at 1 us, 10 to 60 nA | residual | at most 3% | 0.62% | 0.83% | ss_cold, 60 nA, N = 40 | extracted core |
-| pz residual, 20 mismatch samples | residual | at most 3% | 0.76% | 0.76% | tt, 60 nA, N = 40 | extracted core |
-| Power with ibias | power | at most 2.2 mW | 1.63 mW | | | extracted core |
-| Charge over N Q, with the decoder | channel | 0.85 to 1.1 | 0.99 | 0.95 | ff_hot, N = 10 | extracted core |
-| Servo phase margin, 10 and 60 nA | servo | at least 55 deg | 69 deg | 69 deg | tt, 10 nA | extracted core |
-| Start-up to within 2 mV | startup | at most 50 us | 20 us | 38.4 us | ss_cold, 10 nA | extracted core |
+| pz residual at 1 us, 10 to 60 nA | residual | at most 3% | 0.60% | 0.79% | ss_cold, 60 nA, N = 40 | extracted core |
+| pz residual, 20 mismatch samples | residual | at most 3% | 0.73% | 0.73% | tt, 60 nA, N = 40 | extracted core |
+| Power with ibias | power | at most 2.2 mW | 1.70 mW | | | extracted core |
+| Charge over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.94 | ff_hot, N = 10 | extracted core |
+| Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg | tt, 10 nA | extracted core |
+| Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us | ss_hot, 10 nA | extracted core |
 | Decoder testbench failures, unknown outputs | logic | 0 | 0 | | | |
 | Loop phase margin, pz into 50 Ohm, N = 40 | loop_low_load | at least 55 deg | 71 deg | 68 deg | ff_hot, 2 pF | schematic |
-| Rise, pz into 50 Ohm, N = 40 | rise_low_load | at most 15 ns | 7.9 ns | 10.5 ns | ss_hot | extracted core |
-| INL, pz into 50 Ohm, N = 40 | inl_low_load | at most 2% | 0.45% | 0.83% | ff_hot | extracted core |
+| Rise, pz into 50 Ohm, N = 40 | rise_low_load | at most 15 ns | 7.8 ns | 10.3 ns | ss_hot | extracted core |
+| INL, pz into 50 Ohm, N = 40 | inl_low_load | at most 2% | 0.51% | 0.73% | ff_hot | extracted core |
 | Shaped peak over N Q, pz into 50 Ohm | channel_low_load | 0.85 to 1.1 | 0.93 | 0.90 | ff_hot, N = 10 | extracted core |
-| Spread of out before the channel's pulse | channel, channel_low_load | at most 2 mV | 0.001 mV | 0.13 mV | ss_cold, N = 40 | extracted core |
-| Charge over N Q, 20 mismatch samples | gain | 0.85 to 1.1 | 0.964 to 1.022 | | tt, N = 10 and 40 | extracted core |
-| Mf's drop held by the servo, 20 mismatch samples | servo | 30 to 60 mV | 39.0 to 55.6 mV | | tt, 10 and 60 nA | extracted core |
+| Servo phase margin, N = 40 | servo_n40 | at least 55 deg | 73 deg | 73 deg | tt, 10 nA | extracted core |
+| Spread of out before the channel's pulse | channel, channel_low_load | at most 2 mV | 0.009 mV | 0.36 mV | ss_hot, N = 40 | extracted core |
+| Charge over N Q, 20 mismatch samples | gain | 0.85 to 1.1 | 0.957 to 1.017 | | tt, N = 10 and 40 | extracted core |
+| Mf's drop held by the servo, 20 mismatch samples | servo | 30 to 60 mV | 35.5 to 53.7 mV | | tt, 10 and 60 nA | extracted core |
 
-The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and divided by the peak of the shaped response to a unit charge, which is taken from the complex transimpedance. It misses the stretch goal of 450 e- at ss_hot by 4 e-, on the extracted core as on the schematic, because the corrected estimate reads 3% above the old one. Source degeneration of M2 is the lever: 200 Ohm of rppd in M2's source, with 14 kOhm in its diode's, gave 439 e- at ss_hot and 382 e- at tt in a trial run on the schematic core. It needs a resistor in the drawn core and is not built yet, so the stretch row is printed as missed. It gates nothing.
+The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and divided by the peak of the shaped response to a unit charge, which is taken from the complex transimpedance. That peak reads 3% below the charge gain at the shaper's centre frequency, which the first estimate used, and it put ss_hot at 454 e-, over the 450 e- stretch row. M2 now runs at half its former current density (140/1 um) with 150 Ohm of rppd in its source, and its bias diode MP2 has 10.5 kOhm in its own. The degeneration lowers M2's noise current and brought ss_hot to 442 e- on the extracted core.
 
-The pixel-to-pixel gain under mismatch (charge delivered over N Q, 20 fixed-seed samples at tt) spreads with a standard deviation of 1.2% at N = 10 and 1.1% at N = 40, from 0.964 to 1.022. Mf's drop spreads with a standard deviation of 4.6 mV around 45 mV at 10 nA and 48 mV at 60 nA, from 39.0 to 55.6 mV, which is mostly the offset of the servo pair and of the vref replica. The model agreement row and the decoder's OpenROAD rows are not built yet and stand in signoff/pending, together with the fault that needs the model.
+The pixel-to-pixel gain under mismatch (charge delivered over N Q, 20 fixed-seed samples at tt) spreads with a standard deviation of 1.3% at N = 10 and 1.2% at N = 40, from 0.957 to 1.017. Mf's drop spreads with a standard deviation of 4.8 mV around 42 mV at 10 nA and 44 mV at 60 nA, from 35.5 to 53.7 mV, mostly from the offsets of the servo pair and of the vref replica. The model agreement row and the decoder's OpenROAD rows are not built yet and stand in signoff/pending, together with the fault that needs the model.
 
 ### Servo and start-up
 
-The servo's tail current is 12 times the current of a replica of Mf (MR in dark_servo) whose source sits on vref and whose gate is vgf, so it carries what Mf would carry in saturation at the servo's target, about 1.2 times the dark current. The servo's gm therefore follows the dark current as Mf's pole does, and its crossover stays near the same fraction of that pole from 10 to 60 nA, at every temperature. While vgf is far below its target at power-up, the replica current and the tail grow exponentially, up to a cap near 0.5 uA set by ML. A power-on circuit in csa_bias (CP, MD and two inverters) closes four NMOS switches across the 500 kOhm bias filters for the first 5 to 10 us after the supply ramp, so the bias lines settle in about 3 us and the filters are untouched afterwards.
+The servo's tail current is mirrored from a replica of Mf (MR in dark_servo) whose source sits on vref and whose gate is vgf, so it carries about what Mf would carry in saturation at the servo's target, 1 to 1.6 times the dark current. MT mirrors it nine times, and ML, a long PMOS on vbp in series with MT, degenerates that mirror. The tail is 67 to 107 nA at 10 nA and 2.3 times larger at 60 nA, so the servo's crossover rises with the dark current as Mf's pole does, by less than Mf's pole. While vgf is far below its target at power-up, the replica current grows exponentially and ML caps the tail near 0.5 uA. A power-on circuit in csa_bias (CP, MD and two inverters) closes four switches across the 500 kOhm bias filters for the first 5 to 10 us after the supply ramp, three NMOS and one transmission gate for vcas, so the bias lines settle in about 3 us and the filters are untouched afterwards. It detects the supply's slew, so it needs a ramp of about 5 us or faster. With slower ramps the bias settles through its filters, and the channel settled within 37 us of the end of a 10 us ramp and within 25 us of a 100 us ramp in the review runs.
 
-The design's own targets are at least 65 degrees of servo margin and at most 40 us of start-up at every corner and crossing, at 10 and 60 nA. At the four corners the margin is 69 to 73 degrees at 10 nA and 82 to 85 degrees at 60 nA, and start-up takes at most 38.4 us (ss_cold, 10 nA). At the crossings (doc/crossings.md, schematic core) the margin is at least 66.3 degrees, and start-up takes at most 40.3 us, at fast transistors with wcs passives, 1.32 V and 85 C and 10 nA, so the start-up target is missed by 0.3 us there. A larger servo gain would shorten it, but the margin at that crossing is already down to 66.3 degrees, and a servo that acts harder during each pulse raised the pole-zero residual above 3% in an earlier trial (doc/failures.md).
+The design's own targets are at least 65 degrees of servo margin and at most 40 us of start-up at every corner and crossing, at 10 and 60 nA. The locked servo bench runs N = 10, where fewer unit gates on vgf leave the crossover highest, and servo_n40 runs N = 40. At the four corners the margin is at least 70 degrees at N = 10 and 73 degrees at N = 40, and start-up takes at most 35.7 us (ss_hot, 10 nA). At the crossings (doc/crossings.md) the margin is at least 66.2 degrees, and start-up takes at most 40.2 us, at fast transistors with wcs passives, 1.32 V and 85 C and 10 nA, so the start-up target is missed there by 0.2 us. At that crossing the wcs resistor in the vref replica raises Mf's drop to 58 mV, while out can climb at most 10 mV/us at 10 nA (the dark current into Cf). A larger tail or a fixed floor under it brought that case to 38 us in trial runs, but took the margin below 65 degrees at fast, 1.32 V and -10 C.
 
-The time to recover from a change of N is given with the review of the servo in doc/design_review.rst. The channel benches start from a supply ramp with N on the pins and inject 40 us later, after start-up has settled.
+A change of N on the pins disturbs out and vgf, because the units switched in or out change the load on vgf and their drains move. At 10 nA, out and vgf are back within 2 mV of their new levels 15 to 22 us after N goes from 10 to 40, and 29 to 50 us after it goes from 40 to 10 (50 us at ss_cold). At 60 nA both take 7 to 14 us. These come from the start-up deck with the pins switched 70 us after power-up, at the four corners on the extracted core. A unit that is switched off leaves its drain floating, and the drain then charges toward out through the unit's own transistor, so a step to fewer units takes longest. Set N before use, or allow 50 us after a change. The pz level itself settles within 1 us.
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners do not combine (fast transistors at 1.08 V and 85 C and at 1.32 V and -10 C, slow transistors with bcs passives at 1.08 V and -10 C, fast transistors with wcs passives at 1.32 V and 85 C) and writes doc/crossings.md. It is not part of CI. Its last run, on the schematic core before the layout was merged, met every locked row there. The worst figures were ENC 446 e- (fast, 1.08 V, 85 C), INL 0.68% and inl_150 1.22% (slow with bcs passives, cold), pz residual 0.78% and start-up 40.3 us (fast with wcs passives, 1.32 V, 85 C).
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners do not combine (fast transistors at 1.08 V and 85 C and at 1.32 V and -10 C, slow transistors with bcs passives at 1.08 V and -10 C, fast transistors with wcs passives at 1.32 V and 85 C) and writes doc/crossings.md. It is not part of CI, and it takes about 9 minutes on 8 cores. Its last run, on the design as committed with the extracted core, met every locked row there. The worst figures were ENC 437 e- (fast, 1.08 V, 85 C), servo margin 66.2 degrees (fast, 1.32 V, -10 C), pz residual 0.80% and start-up 40.2 us (fast with wcs passives, 1.32 V, 85 C).
 
 ## Layout of the core
 
-csa_core holds M1 to M6, Rc, Cc and one mf_unit, the same cell that every pole-zero unit uses. layout/csa_core.tcl draws both cells with the PDK's Magic device generators. The NMOS transistors stand in a row on the vss rail, each in its own substrate ring, and M1's 30 fingers have a dummy finger tied to vss at each end. M2 and M3 stand above them in n-well rings on the vdd rail. mf_unit sits over M1, so that in runs about 4 um from M1's gates to Mf's drains, and out reaches Cf's bottom plate on Metal5 from the other side. Cc and Rc close the row at the right.
+csa_core holds M1 to M6, Rs, Rc, Cc and one mf_unit, the same cell that every pole-zero unit uses. layout/csa_core.tcl draws both cells with the PDK's Magic device generators. The NMOS transistors stand in a row on the vss rail, each in its own substrate ring, and M1's 30 fingers have a dummy finger tied to vss at each end. M2 (14 fingers) and M3 stand above them in n-well rings on the vdd rail, and Rs sits between Rc and the vdd rail. mf_unit sits over M1, so that in runs about 4 um from M1's gates to Mf's drains, and out reaches Cf's bottom plate on Metal5 from the other side. Cc closes the row at the right.
 
 ![Layout of csa_core](doc/csa_core_layout.png)
 
-| Figure | Value | Run |
-|---|---|---|
-| DRC errors, kit's KLayout decks | 0 in csa_core and mf_unit | `signoff run signoff/csa_core.toml --only drc,lvs,pex` |
-| LVS | both cells match | same run |
-| Area | csa_core 6209 um², mf_unit 883 um² | same run |
-| Wiring capacitance, extracted | csa_core 387 fF (in 94, x 63, out 97 fF), mf_unit 32 fF | same run |
-| Rise 10 to 90% at tt, extracted | 5.56 ns (5.50 ns on the schematic without wire loads) | `signoff sim signoff/csa_core.toml rise --corner tt` |
-| ENC estimate at tt, extracted | 381 e- (377 e- on the schematic without wire loads) | `signoff sim signoff/gercap.toml noise --corner tt` |
-| Rise, extracted, at most 15 ns | 5.56 ns at tt, 5.63 at ss_cold, 7.10 at ss_hot, 5.64 at ff_hot | `signoff run signoff/csa_core.toml`, SIGNOFF PASS in 56 CPU-seconds |
-| Planted layout fault (d1 via missing) | caught by LVS of csa_core | same run |
+The figures come from one `signoff run signoff/csa_core.toml` (SIGNOFF PASS, 0.8 CPU-minutes) of the design as committed.
+
+| Figure | Value |
+|---|---|
+| DRC errors, the PDK's KLayout decks | 0 in csa_core and mf_unit |
+| LVS | both cells match |
+| Area | csa_core 6209 um², mf_unit 883 um² |
+| Wiring capacitance, extracted | csa_core 424 fF, mf_unit 32 fF |
+| Rise 10 to 90% for 50 fC, extracted, at most 15 ns | 5.40 ns at tt, 5.48 at ss_cold, 6.88 at ss_hot, 5.46 at ff_hot |
+| Planted layout fault (the via of d1 left out) | caught by LVS of csa_core |
 
 signoff/gercap.toml simulates every channel row on the extracted csa_core and mf_unit. The loop benches are the exception, because the drawn cell closes the CSA loop inside. They use csa_core_open, which the Makefile derives from the core's schematic netlist with the feedback unit's source on a port of its own, so the phase-margin rows are met on the schematic with estimated wire loads.
 
@@ -119,23 +120,24 @@ MOS junction areas and perimeters are left to the PDK's model, which computes th
 
 ## Testbenches
 
-Every bench feeds the channel from a 10 uA ibias drawn from vdd. The APD is 3.7 pF with its dark current and full shot noise (2qI, forced through a diode so that it does not move with temperature) beside 1.6 pF of bump, pad and wire capacitance. Charge is injected as a negative step through 1 pF from a 50 Ohm source with 1 ns edges. pz is loaded by 2 kOhm of rppd to vss, and every pz figure is taken above its pre-pulse baseline. Each bench prints the dark current it used. The decoder runs through d_cosim only in transient benches that start from a supply ramp (channel, channel_low_load and startup), because d_cosim does not act at the operating point. The channel benches inject 40 us after the ramp and print out's spread over the 10 us before the pulse. Operating-point, AC and noise benches, and the transient benches that run from their operating point, set the enables from N directly. They start from nodesets of the bias's own solution and stop with an error when the supply current at the operating point lies outside 0.8 to 2.5 mA (1.36 mA at tt), so a non-physical operating point gives no figure instead of a wrong one.
+Every bench feeds the channel from a 10 uA ibias drawn from vdd. The APD is 3.7 pF with its dark current and full shot noise (2qI, forced through a diode so that it does not move with temperature) beside 1.6 pF of bump, pad and wire capacitance. Charge is injected as a negative step through 1 pF from a 50 Ohm source with 1 ns edges. pz is loaded by 2 kOhm of rppd to vss, and every pz figure is taken above its pre-pulse baseline. Each bench prints the dark current it used. The decoder runs through d_cosim only in transient benches that start from a supply ramp (channel, channel_low_load and startup), because d_cosim does not act at the operating point. The channel benches inject 40 us after the ramp and print out's spread over the 10 us before the pulse. Operating-point, AC and noise benches, and the transient benches that run from their operating point, set the enables from N directly. They start from nodesets of the bias's own solution and stop with an error when the supply current at the operating point lies outside 0.8 to 2.5 mA (1.41 mA at tt, 1.26 to 1.56 mA at the corners), so a non-physical operating point gives no figure instead of a wrong one.
 
 CPU time of the runs of each bench at the typical corner, measured with `signoff sim ... --corner tt --samples 0` on this machine with one ngspice thread a run, including the extraction of the core and the Python measurement:
 
 | Bench | Analysis | Runs at tt | CPU time per run |
 |---|---|---|---|
-| noise | .noise and .ac, N = 40 | 1 | 9.7 s |
-| rise | transient 320 ns, N = 40 | 1 | 10.6 s |
-| loop | double-injection AC loop gain | 6 | 3.2 s |
-| servo | operating point, servo loop gain | 2, and 40 mismatch samples | 4.2 s |
-| inl | transient 12 us, six pulses 2 us apart | 2 | 19.3 s |
-| residual | transient 1.12 us from the operating point | 6, and 80 mismatch samples | 6.0 s |
+| noise | .noise and .ac, N = 40 | 1 | 12.4 s |
+| rise | transient 320 ns, N = 40 | 1 | 8.7 s |
+| loop | double-injection AC loop gain | 6 | 3.0 s |
+| servo | operating point, servo loop gain, N = 10 | 2, and 40 mismatch samples | 8.5 s |
+| servo_n40 | as servo, N = 40 | 2 | 4.8 s |
+| inl | transient 12 us, six pulses 2 us apart | 2 | 20.6 s |
+| residual | transient 1.12 us from the operating point | 6, and 80 mismatch samples | 6.8 s |
 | gain | transient 1.35 us from the operating point | 40 mismatch samples | 6.9 s |
-| power | transient 2 us, idle | 1 | 7.7 s |
-| channel | supply ramp, transient 41.1 us with the decoder | 3 | 33.5 s |
-| startup | supply ramp, transient 100 us with the decoder | 2 | 16.9 s |
-| loop_low_load, rise_low_load, inl_low_load, channel_low_load | as above, pz into 50 Ohm | 3, 1, 1, 3 | 3.5, 8.4, 21.0, 32.5 s |
+| power | transient 2 us, idle | 1 | 6.6 s |
+| channel | supply ramp, transient 41.1 us with the decoder | 3 | 36.1 s |
+| startup | supply ramp, transient 100 us with the decoder | 2 | 17.4 s |
+| loop_low_load, rise_low_load, inl_low_load, channel_low_load | as above, pz into 50 Ohm | 3, 1, 1, 3 | 2.9, 8.9, 20.2, 31.3 s |
 | logic | Icarus, all 64 codes | 1 | 0.9 s |
 
-A whole `signoff run signoff/gercap.toml` took 39.5 CPU-minutes (6.7 minutes on 8 cores), and `signoff run signoff/csa_core.toml` 0.9 CPU-minutes, within the 60 CPU-minutes that keep CI near 30 minutes on a 2-core machine.
+A whole `signoff run signoff/gercap.toml` took 47.1 CPU-minutes (6.6 minutes on 8 cores), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes, within the 60 CPU-minutes that keep CI near 30 minutes on a 2-core machine.
