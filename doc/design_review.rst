@@ -260,3 +260,19 @@ limit. The faults shown, and what was done:
      - The sizing comments and the README now give the measured ratios.
      - servo bench with ammeters on the tail and replica
      - 67 to 107 nA at 10 nA, 166 to 231 nA at 60 nA
+
+The cases that showed no fault, on the design before S1 and S2 were fixed:
+ibias arriving 5 or 30 us after vdd (por holds until ibias arrives), a change
+of N in both directions at 10 and 60 nA (nothing latched, and the pz level was
+back within 1 us), bursts of twenty 100 fC pulses 1 us and 300 ns apart (x
+reached 923 mV against its 0.93 V ceiling at ss_cold, as in the first cut,
+and the baseline recovered within 20 us), steps of dark current between 10
+and 60 nA (recovery within 25 us), a dip to half supply for 5 us and a 5 us
+power cycle (recovery within 40 us), and the headroom of MR, MT, MRN and MRM
+at ss_cold and 1.08 V. The bypass switches, once off, moved the filtered bias
+lines by less than 0.5 uV. The reviewer also noted, without a failing case,
+that the tail falls to a few nA while vgf is above about 0.32 V, which happens
+for about 1 us at power-up at the fast corners, and that the pz residual at
+60 nA and N = 40 rose from 0.43% to 0.59% at tt with the change (limit 3%).
+After the fixes, the change of N was measured again on the extracted core
+(README, Servo and start-up).

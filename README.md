@@ -90,7 +90,7 @@ signoff/gercap.toml simulates every channel row on the extracted csa_core and mf
 
 ## Using it
 
-You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. The current first cut ends in SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
+You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
 
 Run the channel at the typical corner and print its main figures:
 
@@ -100,7 +100,7 @@ Pass the tests (pytest on the measurement scripts, then `signoff run` on each co
 
     make check
 
-`make netlists` writes the leaf netlists from the xschem schematics in cells/ into build/xschem/, `make layout` draws csa_core and mf_unit into build/layout/, and `make logic` compiles the decoder for d_cosim. `make picture` renders the core's layout into doc/csa_core_layout.png. `signoff sim signoff/gercap.toml BENCH --corner tt` runs one bench at one corner.
+`make netlists` writes the leaf netlists from the xschem schematics in cells/ into build/xschem/, `make layout` draws csa_core and mf_unit into build/layout/, and `make logic` compiles the decoder for d_cosim. `make picture` renders the core's layout into doc/csa_core_layout.png, and `make crossings` writes doc/crossings.md. `signoff sim signoff/gercap.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Design files
 
