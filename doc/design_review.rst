@@ -168,7 +168,8 @@ showed it.
      - 41 PMOS gates on vgf take about a third of out's swing during every
        pulse, so vgf is not a quiet node.
      - minor
-     - The drawn core keeps vgf away from the input net. Mf and the units
+     - The drawn core keeps the input net short, about 4 um from M1's
+       gates to Mf's drains. Mf and the units
        share vgf, so the cancellation holds.
      - pz_residual, inl
      - pz residual at most 0.79% and INL at most 0.49% on the extracted core (signoff run)
