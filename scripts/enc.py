@@ -38,42 +38,35 @@ class EncError(Exception):
     pass
 
 
-def parse_spectrum(text, label):
+def load(fetch, check, label):
     try:
-        freq, (values,) = wrdata.parse(text, 1, label=label, min_points=MIN_POINTS)
+        freq, (values,) = fetch()
     except wrdata.WrdataError as error:
         raise EncError(str(error)) from None
-    check_spectrum(freq, values, label)
+    check(freq, values, label)
     return freq, values
+
+
+def parse_spectrum(text, label):
+    return load(lambda: wrdata.parse(text, 1, label=label, min_points=MIN_POINTS),
+                check_spectrum, label)
 
 
 def read_spectrum(path, label=None):
-    try:
-        freq, (values,) = wrdata.read(os.path.abspath(path), 1, min_points=MIN_POINTS)
-    except wrdata.WrdataError as error:
-        raise EncError(str(error)) from None
-    check_spectrum(freq, values, label or path)
-    return freq, values
+    return load(lambda: wrdata.read(os.path.abspath(path), 1, min_points=MIN_POINTS),
+                check_spectrum, label or path)
 
 
 def parse_transimpedance(text, label):
-    try:
-        freq, (values,) = wrdata.parse(text, 1, complex_values=True, label=label,
-                                       min_points=MIN_POINTS)
-    except wrdata.WrdataError as error:
-        raise EncError(str(error)) from None
-    check_transimpedance(freq, values, label)
-    return freq, values
+    return load(lambda: wrdata.parse(text, 1, complex_values=True, label=label,
+                                     min_points=MIN_POINTS),
+                check_transimpedance, label)
 
 
 def read_transimpedance(path, label=None):
-    try:
-        freq, (values,) = wrdata.read(os.path.abspath(path), 1, complex_values=True,
-                                      min_points=MIN_POINTS)
-    except wrdata.WrdataError as error:
-        raise EncError(str(error)) from None
-    check_transimpedance(freq, values, label or path)
-    return freq, values
+    return load(lambda: wrdata.read(os.path.abspath(path), 1, complex_values=True,
+                                    min_points=MIN_POINTS),
+                check_transimpedance, label or path)
 
 
 def check_grid(freq, values, label):
