@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Channel model parameters from the block runs"""
+
+import math
+
+import numpy as np
+
+import pulse
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+ELECTRON = 1.602176634e-19
+
+# The drain law is fitted where Mf works, between 5 mV and the top of the
+# sweep, and its knee voltage is searched over this span.
+DRAIN_FIT_FLOOR = 5e-3
+KNEE_SPAN = (5e-3, 0.2)
+
+# The array is fitted where both its capacitive and its load pole matter.
+ARRAY_BAND = (1e6, 200e6)
+ARRAY_MIN_POINTS = 5
+
+# The unit capacitance is read at the highest frequency of the unit run,
+# and its conductance from the DC sweep.
+MIN_SWEEP_POINTS = 5
+
+
+class FitError(Exception):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def require(values, names, what):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"{what}: no figure {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise FitError(f"{what}: figure {', '.join(bad)} is not finite")
+
+
+# Amplifier: gain and rise
+
+def rise_pole(rise):
+    """Time constant of the single pole whose 10-90% rise is the one measured."""
+    if rise <= 0:
+        raise FitError(f"rise time must be positive, got {rise:.4g} s")
+    return rise / math.log(9.0)
+
+
+def step_peak_share(tau_rise, tau_decay):
+    """Peak of a unit step through one pole and a decay, as a share of the step."""
+    if tau_decay <= tau_rise:
+        raise FitError(
+            f"decay ({tau_decay:.4g} s) must be slower than the rise ({tau_rise:.4g} s)")
+    ratio = tau_rise / tau_decay
+    t_peak = tau_rise * math.log(1.0 / ratio) / (1.0 - ratio)
+    return (math.exp(-t_peak / tau_decay) - math.exp(-t_peak / tau_rise)) / (1.0 - ratio)
+
+
+def amplifier(time, out, t0, charge):
+    """Rise, step amplitude and baseline of out after a charge at t0."""
+    if charge <= 0:
+        raise FitError(f"injected charge must be positive, got {charge:.4g} C")
+    try:
+        edge = pulse.rise_time(time, out, t0)
+    except pulse.MeasureError as error:
+        raise FitError(f"out: {error}") from error
+    return {"rise": edge["rise"], "amplitude": edge["amplitude"], "baseline": edge["baseline"]}
+
+
+def gate_coupling(time, out, vgf, t0):
+    """Share of out's step that the unit gates carry onto vgf, at out's peak."""
+    try:
+        level, amplitude, peak = pulse.positive_pulse(time, out, t0)
+        gate_level, _ = pulse.baseline(time, vgf, t0)
+    except pulse.MeasureError as error:
+        raise FitError(f"core run: {error}") from error
+    return float((vgf[peak] - gate_level) / amplitude)
+
+
+# Mf and the pole-zero unit
+
+def log_slope(x, current, what):
+    if x.size < MIN_SWEEP_POINTS:
+        raise FitError(f"{what}: {x.size} points, needs {MIN_SWEEP_POINTS}")
+    if np.any(current <= 0):
+        raise FitError(f"{what}: current must flow from out into the drain")
+    slope, _ = np.polyfit(x, np.log(current), 1)
+    return float(slope)
+
+
+def gate_law(vgf, unit_current, vgf_op):
+    """Subthreshold slope (n UT, in V) and the unit's current at the servo's vgf."""
+    slope = log_slope(vgf, unit_current, "gate sweep")
+
+    # The current grows as vgf falls, because the unit is a PMOS on out.
+    if slope >= 0:
+        raise FitError("gate sweep: the unit's current rises with vgf, so the sign is swapped")
+    current = float(np.exp(np.interp(vgf_op, vgf, np.log(unit_current))))
+    return -1.0 / slope, current
+
+
+def drain_law(vsd, current):
+    """Saturation current and knee voltage of I = Isat (1 - exp(-Vsd / Vknee))."""
+    keep = vsd >= DRAIN_FIT_FLOOR
+    vsd, current = vsd[keep], current[keep]
+    if vsd.size < MIN_SWEEP_POINTS:
+        raise FitError(f"drain sweep: {vsd.size} points above {DRAIN_FIT_FLOOR * 1e3:g} mV")
+    if np.any(current <= 0):
+        raise FitError("drain sweep: current must flow from out into the drain")
+
+    # search the knee, the saturation current is linear for each knee
+    best = None
+    for knee in np.geomspace(*KNEE_SPAN, 400):
+        shape = 1.0 - np.exp(-vsd / knee)
+        saturation = float(np.dot(shape, current) / np.dot(shape, shape))
+        error = float(np.sum((saturation * shape - current) ** 2))
+        if best is None or error < best[0]:
+            best = (error, saturation, float(knee))
+    _, saturation, knee = best
+    if knee in KNEE_SPAN:
+        raise FitError(f"drain sweep: knee runs to the end of its span ({knee * 1e3:.3g} mV)")
+    return saturation, knee
+
+
+def unit_capacitance(freq, current):
+    """Capacitance from out to the unit's drain, from the drain current for 1 V at out."""
+    if freq.size < 1 or np.any(freq <= 0):
+        raise FitError("unit AC run: frequencies must be positive")
+    admittance = current[-1]
+    capacitance = float(admittance.imag / (2 * math.pi * freq[-1]))
+    if capacitance <= 0:
+        raise FitError(f"unit AC run: capacitance is {capacitance:.4g} F, the sign is swapped")
+    return capacitance
+
+
+# Array into its load
+
+def array_response(freq, transfer, c_unit, g_unit):
+    """Fit alpha = N k RL and beta = RL Cpz to v(pz) / v(out).
+
+    Each unit passes k (s Cu (out - pz) + gu out) into the load, and the load
+    is RL in parallel with Cpz, so H (1 + s beta + s alpha Cu) = alpha (s Cu + gu).
+    """
+    keep = (freq >= ARRAY_BAND[0]) & (freq <= ARRAY_BAND[1])
+    if np.count_nonzero(keep) < ARRAY_MIN_POINTS:
+        raise FitError(
+            f"array AC run: {np.count_nonzero(keep)} points between "
+            f"{ARRAY_BAND[0]:.3g} and {ARRAY_BAND[1]:.3g} Hz, needs {ARRAY_MIN_POINTS}")
+    s = 2j * math.pi * freq[keep]
+    h = transfer[keep]
+
+    # solve alpha (s Cu + gu - H s Cu) - beta s H = H in relative least squares
+    weight = 1.0 / np.abs(h)
+    columns = np.column_stack((s * c_unit + g_unit - h * s * c_unit, -s * h)) * weight[:, None]
+    matrix = np.vstack((columns.real, columns.imag))
+    target = np.concatenate(((h * weight).real, (h * weight).imag))
+    (alpha, beta), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if alpha <= 0:
+        raise FitError(f"array AC run: alpha is {alpha:.4g} Ohm, the sign is swapped")
+    if beta < 0:
+        raise FitError(f"array AC run: load capacitance comes out negative ({beta:.4g} s)")
+    model = alpha * (s * c_unit + g_unit) / (1 + s * beta + s * alpha * c_unit)
+    misfit = float(np.max(np.abs(model - h) / np.abs(h)))
+    return float(alpha), float(beta), misfit
+
+
+# Servo
+
+def servo_rate(crossover, g_gate, g_feedback):
+    """Integrator rate K of dvgf/dt = -K (Vsd - target) for the measured crossover.
+
+    With Mf's gate gain gm and its conductance gf seen from out, the loop
+    is K gm / (gf s) below Mf's own pole, so K = 2 pi fc gf / gm.
+    """
+    if crossover <= 0:
+        raise FitError(f"servo crossover must be positive, got {crossover:.4g} Hz")
+    return 2 * math.pi * crossover * g_feedback / g_gate
+
+
+# Whole fit
+
+def fit(core, unit, array, servo, noise, temp_c, charge, units):
+    """Model parameters from the figures and records of the five block runs."""
+    require(core["op"], ("out_v", "in_v", "vgf_v", "pz_v"), "core run")
+    require(array["op"], ("load_ohm",), "array run")
+    require(servo, ("fc_mhz",), "servo run")
+    require(noise, ("enc_e",), "noise run")
+    if units < 1:
+        raise FitError(f"unit count must be at least 1, got {units}")
+    ut = thermal_voltage(temp_c)
+    op = core["op"]
+    vsd = op["out_v"] - op["in_v"]
+    if vsd <= 0:
+        raise FitError(f"core run: out ({op['out_v']:.4g} V) is not above in ({op['in_v']:.4g} V)")
+
+    # Mf and the unit
+    slope, unit_current = gate_law(unit["vgf"], unit["unit_current"], op["vgf_v"])
+    saturation, knee = drain_law(unit["vsd"], unit["feedback_current"])
+    c_unit = unit_capacitance(unit["freq"], unit["ac_current"])
+    feedback_current = saturation * (1 - math.exp(-vsd / knee))
+    g_gate = feedback_current / slope
+    g_drain = saturation * math.exp(-vsd / knee) / knee
+    g_unit = unit_current / slope
+
+    # the share of out that reaches vgf through the unit gates
+    couple = float(abs(array["vgf_share"]))
+    if not 0 <= couple < 1:
+        raise FitError(f"array run: vgf follows out by {couple:.3g}, outside 0 to 1")
+
+    # amplifier, with the decay that Mf gives it
+    step = amplifier(core["time"], core["out"], core["t0"], charge)
+    tau_rise = rise_pole(step["rise"])
+    gain = step["amplitude"] / charge
+    for _ in range(3):
+        tau_decay = 1.0 / (gain * (g_gate * (1 - couple) + g_drain))
+        gain = step["amplitude"] / (charge * step_peak_share(tau_rise, tau_decay))
+
+    # array into its load
+    alpha, beta, misfit = array_response(
+        array["freq"], array["transfer"], c_unit, g_unit * (1 - couple))
+    share = alpha / (units * array["op"]["load_ohm"])
+
+    return {
+        "gain_v_per_c": gain,
+        "rise_tau_s": tau_rise,
+        "decay_tau_s": tau_decay,
+        "in_v": op["in_v"],
+        "vsd_target_v": vsd,
+        "vgf_v": op["vgf_v"],
+        "slope_v": slope,
+        "knee_v": knee,
+        "feedback_sat_a": saturation,
+        "unit_current_a": unit_current,
+        "c_unit_f": c_unit,
+        "vgf_couple": couple,
+        "unit_share": share,
+        "load_ohm": array["op"]["load_ohm"],
+        "pz_c_f": beta / array["op"]["load_ohm"],
+        "array_misfit": misfit,
+        "servo_rate_per_s": servo_rate(servo["fc_mhz"] * 1e6, g_gate, g_gate + g_drain),
+        "enc_c": noise["enc_e"] * ELECTRON,
+    }
