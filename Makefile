@@ -12,7 +12,7 @@ LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout picture demo check test signoff crossings clean
+.PHONY: all netlists logic layout picture datasheet demo check test signoff crossings clean
 
 all: netlists logic layout
 
@@ -52,6 +52,20 @@ picture: doc/csa_core_layout.png
 
 doc/csa_core_layout.png: build/layout/csa_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
+# curves of the datasheet from the typical corner
+# The benches run one after the other, at most two simulations at a time,
+# because the machine is shared.
+DATASHEET_SIM := signoff sim signoff/gercap.toml
+DATASHEET_RUN := --corner tt --samples 0 -j 2
+
+datasheet: all picture
+	$(DATASHEET_SIM) residual $(DATASHEET_RUN) --at npz=10,25,40 --at idark=35n
+	$(DATASHEET_SIM) noise_cdet $(DATASHEET_RUN) --at cdet=2p,3.7p,5p,8p
+	$(DATASHEET_SIM) inl $(DATASHEET_RUN) --at npz=10,40
+	$(DATASHEET_SIM) loop $(DATASHEET_RUN) --at cdet=3.7p --at npz=40
+	$(DATASHEET_SIM) startup $(DATASHEET_RUN) --at idark=10n,60n
+	python3 scripts/datasheet_plots.py
 
 logic: build/logic/pz_decoder.vvp
 

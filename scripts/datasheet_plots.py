@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+"""Datasheet curves"""
+
+import argparse
+import math
+import re
+import shlex
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import enc  # noqa: E402
+import loopgain  # noqa: E402
+import pulse  # noqa: E402
+import wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/gercap.toml"
+GENERATOR = "scripts/datasheet_plots.py"
+
+FIGURE_SIZE = (6.4, 4.0)
+DPI = 100
+
+# start-up axes: the row's 50 us, scaled from 1.5 us after the 1 us ramp
+STARTUP_SPAN = 50e-6
+STARTUP_ZOOM_FROM = 2.5e-6
+
+# signoff writes the corner and the run's parameters at the top of run.sp,
+# and names an extracted cell in the heading of its part of cells.spice.
+CORNER_LINE = re.compile(r"^\* run at (\w+), (.+)$")
+PARAMETER_LINE = re.compile(r"^\.param (\w+)=(\S+)$")
+EXTRACTED_CORE = re.compile(r"^\* csa_core, extracted\b", re.MULTILINE)
+
+
+class PlotError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    folder: Path
+    bench: str
+    corner: str
+    conditions: str
+    parameters: dict
+    netlist: str
+
+    def label(self):
+        return f"{self.corner}, {self.netlist}"
+
+
+def read_run(folder, bench=""):
+    folder = Path(folder)
+    deck = folder / "run.sp"
+    cells = folder / "cells.spice"
+    for path in (deck, cells):
+        if not path.is_file():
+            raise PlotError(f"{path}: file not found, run the bench first")
+    lines = deck.read_text(encoding="ascii", errors="replace").splitlines()
+
+    # read the corner line
+    match = CORNER_LINE.match(lines[0]) if lines else None
+    if not match:
+        raise PlotError(f"{deck}: first line does not name the corner")
+    corner, conditions = match.groups()
+
+    # read the run's parameters up to the cells
+    parameters = {}
+    for line in lines[1:]:
+        if line.startswith(".include cells.spice"):
+            break
+        found = PARAMETER_LINE.match(line)
+        if found:
+            try:
+                parameters[found.group(1)] = pulse.parse_quantity(found.group(2))
+            except ValueError as error:
+                raise PlotError(f"{deck}: {error}") from None
+    else:
+        raise PlotError(f"{deck}: no include of cells.spice after the header")
+
+    text = cells.read_text(encoding="ascii", errors="replace")
+    netlist = "extracted core" if EXTRACTED_CORE.search(text) else "schematic core"
+    return Run(folder, bench, corner, conditions.strip(), parameters, netlist)
+
+
+def find_runs(runs, bench, corner, order=None):
+    base = Path(runs) / f"gercap.sim.{bench}" / "spec" / bench
+    folders = sorted(path for path in base.glob(f"{corner}*") if path.is_dir())
+    found = [run for run in (read_run(path, bench) for path in folders) if run.corner == corner]
+    if not found:
+        raise PlotError(f"no run of bench {bench} at {corner} under {base}")
+    if order:
+        missing = [run.folder.name for run in found if order not in run.parameters]
+        if missing:
+            raise PlotError(f"runs of bench {bench} without parameter {order}: "
+                            f"{', '.join(missing)}")
+        found.sort(key=lambda run: run.parameters[order])
+    print(f"datasheet: {bench}: {len(found)} run(s) at {corner}", file=sys.stderr)
+    return found
+
+
+def read_trace(run, name):
+    time, (values,) = wrdata.read(str(run.folder / name), 1, min_points=3)
+    return time, values
+
+
+def post_arguments(bench, config=CONFIG):
+    # Take the bench's own pulse.py options from the configuration, so edge
+    # times, charges and tolerances are written down once.
+    with open(ROOT / config, "rb") as stream:
+        entries = tomllib.load(stream).get("bench", [])
+    for entry in entries:
+        if entry.get("name") == bench:
+            words = shlex.split(entry.get("post", ""))
+            if "scripts/pulse.py" not in words:
+                break
+            return pulse.build_parser().parse_args(words[words.index("scripts/pulse.py") + 1:])
+    raise PlotError(f"{config}: bench {bench} has no pulse.py post")
+
+
+def common_label(runs):
+    labels = sorted({run.label() for run in runs})
+    if len(labels) != 1:
+        raise PlotError(f"runs mix netlists or corners: {'; '.join(labels)}")
+    return labels[0]
+
+
+def run_note(figure, bench):
+    # keep a strip free below the axes for the name of the run
+    figure.get_layout_engine().set(rect=(0, 0.035, 1, 0.965))
+    figure.text(0.995, 0.005, f"signoff sim {CONFIG} {bench} --corner tt --samples 0",
+                ha="right", va="bottom", fontsize=6.5, color="0.4")
+
+
+def save(figure, path, what):
+    # Put the generator's name in the PNG's Description field, so a picture
+    # in doc/ can be traced to the script that draws it.
+    figure.savefig(path, dpi=DPI, metadata={
+        "Title": what,
+        "Description": f"Generated by {GENERATOR} from signoff sim runs of signoff/gercap.toml"})
+    plt.close(figure)
+    print(f"datasheet: wrote {path}", file=sys.stderr)
+
+
+def plot_pz_pulse(runs, out):
+    selected = find_runs(runs, "residual", "tt", order="npz")
+    options = post_arguments("residual")
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE, layout="constrained")
+
+    # draw each pulse above its baseline
+    for run in selected:
+        time, level = read_trace(run, "pz.dat")
+        result = pulse.residual(time, level, options.t0, options.after)
+        units = int(round(run.parameters["npz"]))
+        axes.plot((time - options.t0) * 1e9, (level - result["baseline"]) * 1e3,
+                  label=f"N = {units}: peak {result['amplitude'] * 1e3:.1f} mV, "
+                        f"{result['signed']:.2f}% at {options.after * 1e6:g} us")
+
+    axes.axhline(0, color="0.6", linewidth=0.8)
+    axes.set_xlabel("Time after the charge step (ns)")
+    axes.set_ylabel("pz above baseline (mV)")
+    axes.set_xlim(-20, (options.after + 0.1e-6) * 1e9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=9)
+    idark = selected[0].parameters.get("idark", math.nan)
+    axes.set_title(f"pz pulse, 50 fC, 2 kOhm, {idark * 1e9:g} nA dark "
+                   f"({common_label(selected)})", fontsize=11)
+    run_note(figure, "residual")
+    save(figure, out / "datasheet_pz_pulse.png", "pz pulse against N")
+
+
+def plot_enc(runs, out):
+    selected = find_runs(runs, "noise_cdet", "tt", order="cdet")
+
+    # estimate the ENC of each run from its spectra
+    capacitance = []
+    electrons = []
+    for run in selected:
+        freq, onoise = enc.read_spectrum(str(run.folder / "onoise.dat"))
+        zt_freq, zt = enc.read_transimpedance(str(run.folder / "zt.dat"))
+        capacitance.append(run.parameters["cdet"] * 1e12)
+        electrons.append(enc.enc_electrons(freq, onoise, zt_freq, zt))
+    capacitance = np.array(capacitance)
+    electrons = np.array(electrons)
+
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE, layout="constrained")
+    axes.plot(capacitance, electrons, "o-", label="ENC estimate, CR-RC 50 ns")
+    for value, count in zip(capacitance, electrons):
+        axes.annotate(f"{count:.0f} e-", (value, count), textcoords="offset points",
+                      xytext=(0, 8), ha="center", fontsize=9)
+    axes.axhline(650, color="tab:red", linestyle="--", linewidth=1, label="limit 650 e-")
+    axes.axhline(450, color="tab:orange", linestyle=":", linewidth=1, label="stretch 450 e-")
+    axes.axvline(3.7, color="0.6", linewidth=0.8)
+    axes.text(3.8, 30, "APD 3.7 pF", fontsize=9, color="0.4")
+    axes.set_xlabel("Detector capacitance, 1.6 pF of parasitics beside it (pF)")
+    axes.set_ylabel("ENC (electrons rms)")
+    axes.set_ylim(0, 750)
+    axes.set_xlim(0, max(capacitance) + 1)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower right", fontsize=9)
+    axes.set_title(f"ENC against detector capacitance, N = 40, 35 nA "
+                   f"({common_label(selected)})", fontsize=11)
+    run_note(figure, "noise_cdet")
+    save(figure, out / "datasheet_enc.png", "ENC against detector capacitance")
+
+
+def plot_inl(runs, out):
+    selected = find_runs(runs, "inl", "tt", order="npz")
+    options = post_arguments("inl")
+    charges = np.array(options.charge)
+    wide = charges <= options.stretch * (1 + pulse.CHARGE_SLACK)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True,
+                                          layout="constrained", height_ratios=[3, 2])
+
+    for run in selected:
+        time, level = read_trace(run, "pz.dat")
+        heights = pulse.pulse_heights(time, level, options.t0)
+        result = pulse.inl(charges, heights, options.full_scale, options.stretch)
+
+        # fit the line over the stretch range, as the inl150 figure does
+        slope, intercept = np.polyfit(charges[wide], heights[wide], 1)
+        scale = slope * options.stretch + intercept
+        deviation = 100 * (heights - (slope * charges + intercept)) / scale
+        units = int(round(run.parameters["npz"]))
+        line = upper.plot(charges * 1e15, heights * 1e3, "o",
+                          label=f"N = {units}: INL {result['inl_stretch']:.2f}% to 150 fC, "
+                                f"{result['inl']:.2f}% to 100 fC")[0]
+        upper.plot(charges[wide] * 1e15, (slope * charges[wide] + intercept) * 1e3,
+                   color=line.get_color(), linewidth=0.8)
+        lower.plot(charges * 1e15, deviation, "o-", color=line.get_color())
+
+    upper.set_ylabel("pz peak (mV)")
+    upper.grid(alpha=0.3)
+    upper.legend(fontsize=9, loc="upper left")
+    lower.axhline(0, color="0.6", linewidth=0.8)
+    lower.set_xlabel("Injected charge (fC)")
+    lower.set_ylabel("Residual (% FS)")
+    lower.grid(alpha=0.3)
+    upper.set_title(f"pz peak against charge, line fitted 5 to 150 fC "
+                    f"({common_label(selected)})", fontsize=11)
+    run_note(figure, "inl")
+    save(figure, out / "datasheet_inl.png", "pz peak against charge")
+
+
+def plot_loop_gain(runs, out):
+    selected = find_runs(runs, "loop", "tt")
+    if len(selected) != 1:
+        raise PlotError(f"{len(selected)} runs of bench loop at tt, the curve takes one")
+    run = selected[0]
+    freq, v_a, v_b, i_vi = loopgain.load(str(run.folder / "tian_v.dat"),
+                                         str(run.folder / "tian_i.dat"))
+    gain = loopgain.tian_loop_gain(v_a, v_b, i_vi)
+    result = loopgain.margin(freq, gain)
+
+    # unwrap the phase from the peak of |T|, as the margin is taken
+    magnitude = np.abs(gain)
+    anchor = int(np.argmax(magnitude))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase += math.degrees(np.angle(gain[anchor])) - phase[anchor]
+    crossing_phase = result["pm"] - 180
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True,
+                                          layout="constrained")
+    upper.semilogx(freq, 20 * np.log10(magnitude))
+    upper.axhline(0, color="0.6", linewidth=0.8)
+    upper.axvline(result["fc"], color="tab:red", linestyle="--", linewidth=1)
+    upper.annotate(f"crossover {result['fc'] / 1e6:.1f} MHz", (result["fc"], 0),
+                   textcoords="offset points", xytext=(-8, -14), ha="right", fontsize=9)
+    upper.set_ylabel("|T| (dB)")
+    upper.grid(alpha=0.3, which="both")
+
+    lower.semilogx(freq, phase)
+    lower.axvline(result["fc"], color="tab:red", linestyle="--", linewidth=1)
+    lower.axhline(-180, color="0.6", linewidth=0.8)
+    lower.plot([result["fc"]], [crossing_phase], "o", color="tab:red")
+    lower.annotate(f"phase margin {result['pm']:.1f} deg", (result["fc"], crossing_phase),
+                   textcoords="offset points", xytext=(-8, -16), ha="right", fontsize=9)
+    lower.set_xlabel("Frequency (Hz)")
+    lower.set_ylabel("Phase of T (deg)")
+    lower.grid(alpha=0.3, which="both")
+
+    cdet = run.parameters.get("cdet", math.nan) * 1e12
+    units = int(round(run.parameters.get("npz", math.nan)))
+    upper.set_title(f"CSA loop gain, {cdet:g} pF, N = {units}, 2 kOhm "
+                    f"({run.label()})", fontsize=11)
+    run_note(figure, "loop")
+    save(figure, out / "datasheet_loop_gain.png", "CSA loop gain")
+
+
+def zoom(axes, traces, scale, unit):
+    # Scale the axis to the settling after the ramp, because the peak while
+    # the bias switches on is ten times the range that matters.
+    after = [level[time >= STARTUP_ZOOM_FROM] * scale for time, level in traces]
+    low = min(float(np.min(part)) for part in after)
+    high = max(float(np.max(part)) for part in after)
+    margin = 0.15 * (high - low)
+    axes.set_ylim(low - margin, high + margin)
+    peak = max(float(np.max(level)) * scale for _time, level in traces)
+    if peak > high + margin:
+        axes.text(0.99, 0.95, f"peak of {peak:.0f} {unit} at power-up off scale",
+                  transform=axes.transAxes, ha="right", va="top", fontsize=8, color="0.4")
+
+
+def plot_startup(runs, out):
+    selected = find_runs(runs, "startup", "tt", order="idark")
+    options = post_arguments("startup")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True,
+                                          layout="constrained")
+
+    outs = []
+    pzs = []
+    for run in selected:
+        traces = [read_trace(run, name) for name in ("out.dat", "pz.dat")]
+        settled = max(pulse.settle_time(time, level, options.tol, options.final_window)[0]
+                      for time, level in traces)
+        idark = run.parameters["idark"] * 1e9
+        (out_time, out_level), (pz_time, pz_level) = traces
+        line = upper.plot(out_time * 1e6, out_level * 1e3,
+                          label=f"{idark:g} nA: within {options.tol * 1e3:g} mV "
+                                f"at {settled * 1e6:.1f} us")[0]
+        lower.plot(pz_time * 1e6, pz_level * 1e3, color=line.get_color())
+        for axes in (upper, lower):
+            axes.axvline(settled * 1e6, color=line.get_color(), linestyle="--", linewidth=0.8)
+        outs.append(traces[0])
+        pzs.append(traces[1])
+
+    zoom(upper, outs, 1e3, "mV")
+    zoom(lower, pzs, 1e3, "mV")
+    upper.set_ylabel("out (mV)")
+    upper.grid(alpha=0.3)
+    upper.legend(fontsize=9, loc="lower right")
+    lower.set_ylabel("pz (mV)")
+    lower.set_xlabel("Time from the start of the 1 us supply ramp (us)")
+    lower.set_xlim(0, STARTUP_SPAN * 1e6)
+    lower.grid(alpha=0.3)
+    upper.set_title(f"Start-up of out and pz, N = 40 ({common_label(selected)})", fontsize=11)
+    run_note(figure, "startup")
+    save(figure, out / "datasheet_startup.png", "Start-up of out and pz")
+
+
+PLOTS = {
+    "pz_pulse": plot_pz_pulse,
+    "enc": plot_enc,
+    "inl": plot_inl,
+    "loop_gain": plot_loop_gain,
+    "startup": plot_startup,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet curves from signoff sim runs")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"),
+                        help="folder of the signoff sim runs (default: build/signoff)")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG files")
+    parser.add_argument("plots", nargs="*", metavar="PLOT",
+                        help=f"curves to draw, out of {', '.join(PLOTS)} (default: all)")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"unknown curve {', '.join(unknown)}; there are {', '.join(PLOTS)}")
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    for name in args.plots or PLOTS:
+        try:
+            PLOTS[name](args.runs, out)
+        except (PlotError, pulse.MeasureError, loopgain.LoopError, enc.EncError,
+                wrdata.WrdataError) as error:
+            print(f"datasheet: {name}: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
