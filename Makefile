@@ -12,7 +12,7 @@ LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout picture demo check test signoff crossings clean
+.PHONY: all netlists logic flow layout picture demo check test signoff crossings clean
 
 all: netlists logic layout
 
@@ -57,6 +57,10 @@ logic: build/logic/pz_decoder.vvp
 
 build/logic/pz_decoder.vvp: rtl/pz_decoder.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
+
+# place and route the decoder with the stock flow
+flow:
+	bash flow/run.sh
 
 # run the channel at the typical corner
 demo: all
