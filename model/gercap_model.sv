@@ -14,22 +14,23 @@ module gercap_model (
     localparam real Pi = 3.141592653589793;
 
     // Block-run parameters, set by plusargs
-    real gain = 1.0e12;            // V/C, CSA step per charge
-    real rise_tau = 2.5e-9;        // s, CSA pole
-    real in_level = 0.28;          // V, input node
-    real vsd_target = 0.045;       // V, Mf drop that the servo holds
-    real slope = 0.035;            // V, n UT of Mf and the units
-    real knee = 0.026;             // V, drain knee of Mf
-    real feedback_sat = 40e-9;     // A, Mf in saturation at vgf_level
-    real unit_current = 40e-9;     // A, one unit at vgf_level
-    real vgf_level = 0.2;          // V, servo output at the block run
-    real c_unit = 1e-12;           // F, out to drain of one unit
-    real couple = 0.3;             // share of out that reaches vgf
-    real share = 0.95;             // share of a unit's current that reaches pz
-    real load = 2000.0;            // Ohm, shaper input
-    real c_pz = 1e-12;             // F, across the load
-    real servo_rate = 1e5;         // 1/s, dvgf/dt per volt of Mf drop error
-    real enc = 0.0;                // C rms, noise charge of one pulse
+    // The defaults are the model bench's fit at the typical corner.
+    real gain = 9.02e11;           // V/C, CSA step per charge
+    real rise_tau = 2.45e-9;       // s, CSA pole
+    real in_level = 0.2836;        // V, input node
+    real vsd_target = 0.04465;     // V, Mf drop that the servo holds
+    real slope = 0.0334;           // V, n UT of Mf and the units
+    real knee = 0.0274;            // V, drain knee of Mf
+    real feedback_sat = 43.5e-9;   // A, Mf in saturation at vgf_level
+    real unit_current = 45.2e-9;   // A, one unit at vgf_level
+    real vgf_level = 0.1548;       // V, servo output in the block run
+    real c_unit = 1.033e-12;       // F, out to drain of one unit
+    real couple = 0.307;           // share of out that reaches vgf
+    real share = 1.051;            // delivered share of a unit's current
+    real load = 1997.0;            // Ohm, shaper input
+    real c_pz = 1.56e-12;          // F, across the load
+    real servo_rate = 2.93e5;      // 1/s, dvgf/dt per volt of drop error
+    real enc = 6.16e-17;           // C rms, noise charge of one pulse
     real dark = 35e-9;             // A, APD dark current
     real step = 0.1e-9;            // s, integration step
     integer seed = 1;
