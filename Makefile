@@ -12,7 +12,7 @@ LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic flow layout picture datasheet demo check test signoff crossings clean
+.PHONY: all netlists logic flow layout picture datasheet records demo check test signoff crossings clean
 
 all: netlists logic layout
 
@@ -82,6 +82,13 @@ demo: all
 	signoff sim signoff/gercap.toml noise --corner tt
 	signoff sim signoff/gercap.toml rise --corner tt
 	signoff sim signoff/gercap.toml power --corner tt
+
+# model records at the typical corner, outside CI
+# The model bench fits the parameters first, and the records reuse its run.
+MODEL_RUN := build/signoff/gercap.sim.model/spec/model/tt
+records: all
+	signoff sim signoff/gercap.toml model --corner tt
+	python3 scripts/model_records.py --run $(MODEL_RUN) --out doc/model_records.md
 
 # run each block's shortest bench at the crossings, outside CI
 crossings: all

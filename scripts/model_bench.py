@@ -46,13 +46,14 @@ def compose(deck, values, env):
         lines = stream.read().replace("$ROOT", ROOT).splitlines()
     body = "\n".join(lines[1:])
     for name, value in values.items():
-        body = body.replace("{" + name + "}", f"{value:.9g}")
+        body = body.replace("{" + name + "}", value if isinstance(value, str) else f"{value:.9g}")
     leftover = re.findall(r"\{(\w+)\}", body)
     if leftover:
         raise BenchError(f"{deck}: no value for {', '.join(sorted(set(leftover)))}")
 
     # included pieces read the same values as parameters
-    parameters = " ".join(f"{name}={value:.9g}" for name, value in values.items() if name != "vdd")
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in values.items()
+                          if name != "vdd" and not isinstance(value, str))
     return "\n".join([lines[0], f".include {env['SIGNOFF_HEADER']}",
                       f".include {env['SIGNOFF_NETLIST']}", f".param {parameters}", body, ""])
 

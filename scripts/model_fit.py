@@ -32,6 +32,12 @@ def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 
 
+def finite(what, *arrays):
+    for values in arrays:
+        if not np.all(np.isfinite(values)):
+            raise FitError(f"{what}: record holds a value that is not finite")
+
+
 def require(values, names, what):
     missing = [name for name in names if name not in values]
     if missing:
@@ -43,11 +49,34 @@ def require(values, names, what):
 
 # Amplifier: gain and rise
 
-def rise_pole(rise):
-    """Time constant of the single pole whose 10-90% rise is the one measured."""
+def shape_rise(tau_rise, tau_decay):
+    """10-90% rise of a unit step through one pole and a decay, to its own peak."""
+    t_end = tau_rise * math.log(tau_decay / tau_rise) / (1.0 - tau_rise / tau_decay)
+    time = np.linspace(0.0, t_end, 4001)
+    shape = np.exp(-time / tau_decay) - np.exp(-time / tau_rise)
+    shape /= shape[-1]
+    return float(np.interp(0.9, shape, time) - np.interp(0.1, shape, time))
+
+
+def rise_pole(rise, tau_decay=math.inf):
+    """Time constant of the pole that gives the measured 10-90% rise with the decay."""
     if rise <= 0:
         raise FitError(f"rise time must be positive, got {rise:.4g} s")
-    return rise / math.log(9.0)
+    guess = rise / math.log(9.0)
+    if math.isinf(tau_decay):
+        return guess
+    if tau_decay <= 10 * rise:
+        raise FitError(f"decay ({tau_decay:.4g} s) is too close to the rise ({rise:.4g} s)")
+
+    # the rise grows with the pole, so bisect on it
+    low, high = 0.5 * guess, 2.0 * guess
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if shape_rise(middle, tau_decay) < rise:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def step_peak_share(tau_rise, tau_decay):
@@ -64,6 +93,7 @@ def amplifier(time, out, t0, charge):
     """Rise, step amplitude and baseline of out after a charge at t0."""
     if charge <= 0:
         raise FitError(f"injected charge must be positive, got {charge:.4g} C")
+    finite("out", time, out)
     try:
         edge = pulse.rise_time(time, out, t0)
     except pulse.MeasureError as error:
@@ -73,6 +103,7 @@ def amplifier(time, out, t0, charge):
 
 def gate_coupling(time, out, vgf, t0):
     """Share of out's step that the unit gates carry onto vgf, at out's peak."""
+    finite("core run", time, out, vgf)
     try:
         level, amplitude, peak = pulse.positive_pulse(time, out, t0)
         gate_level, _ = pulse.baseline(time, vgf, t0)
@@ -84,6 +115,7 @@ def gate_coupling(time, out, vgf, t0):
 # Mf and the pole-zero unit
 
 def log_slope(x, current, what):
+    finite(what, x, current)
     if x.size < MIN_SWEEP_POINTS:
         raise FitError(f"{what}: {x.size} points, needs {MIN_SWEEP_POINTS}")
     if np.any(current <= 0):
@@ -105,6 +137,7 @@ def gate_law(vgf, unit_current, vgf_op):
 
 def drain_law(vsd, current):
     """Saturation current and knee voltage of I = Isat (1 - exp(-Vsd / Vknee))."""
+    finite("drain sweep", vsd, current)
     keep = vsd >= DRAIN_FIT_FLOOR
     vsd, current = vsd[keep], current[keep]
     if vsd.size < MIN_SWEEP_POINTS:
@@ -128,6 +161,7 @@ def drain_law(vsd, current):
 
 def unit_capacitance(freq, current):
     """Capacitance from out to the unit's drain, from the drain current for 1 V at out."""
+    finite("unit AC run", freq, current)
     if freq.size < 1 or np.any(freq <= 0):
         raise FitError("unit AC run: frequencies must be positive")
     admittance = current[-1]
@@ -145,6 +179,7 @@ def array_response(freq, transfer, c_unit, g_unit):
     Each unit passes k (s Cu (out - pz) + gu out) into the load, and the load
     is RL in parallel with Cpz, so H (1 + s beta + s alpha Cu) = alpha (s Cu + gu).
     """
+    finite("array AC run", freq, transfer)
     keep = (freq >= ARRAY_BAND[0]) & (freq <= ARRAY_BAND[1])
     if np.count_nonzero(keep) < ARRAY_MIN_POINTS:
         raise FitError(
@@ -217,6 +252,7 @@ def fit(core, unit, array, servo, noise, temp_c, charge, units):
     gain = step["amplitude"] / charge
     for _ in range(3):
         tau_decay = 1.0 / (gain * (g_gate * (1 - couple) + g_drain))
+        tau_rise = rise_pole(step["rise"], tau_decay)
         gain = step["amplitude"] / (charge * step_peak_share(tau_rise, tau_decay))
 
     # array into its load
