@@ -99,3 +99,15 @@ The margins below are Vds minus the model's Vdsat, from the operating point of t
 | M2 | 552 mV | 488 mV | 420 mV |
 
 MP2 now carries 9.0 uA and M2 0.61 mA at ss_hot. The ENC estimate on the extracted core is 384 e- at tt, 370 e- at ss_cold, 442 e- at ss_hot (454 e- before Rs was drawn) and 420 e- at ff_hot (`signoff sim signoff/gercap.toml noise --corner X`), so the 450 e- stretch row is met at every corner. Mf's drop held by the servo spreads from 35.3 to 53.5 mV over the 20 mismatch samples at tt, and power at tt is 1.70 mW.
+
+## Model pulses 10% too large
+
+The first model injected its charge as a current held for as long as a 1 ns counter stayed positive. With a 0.1 ns step, rounding left the counter positive for an eleventh step, so every pulse carried 10% more charge, and the model's pz peak stood 13% above the transistors. The model now counts the charge still to be injected and stops at exactly that charge.
+
+## Array fit with vgf on a 1 GOhm bias
+
+The first fit of the pole-zero array biased vgf through 1 GOhm. The gate leakage of the 40 units moved vgf, the units' conductance came out at a seventh of its value, and the fitted delivered share was 1.10. vgf now follows out by the share measured in the core run (0.31 at tt), as it does in the channel, and the fit weights each frequency by its relative error. The share came to 1.05, because a unit's gate-drain capacitance adds to its capacitor when vgf moves with out.
+
+## Decoder testbench charges drifting by 4%
+
+The decoder testbench first injected one pulse every 2 us into the model. Each pulse moves vgf through the servo, so the channel did not settle between codes. The delivered charge fell by 4% over the first codes at the same N. Each code now starts from the model's settled state, and the charges agree within 0.2%.
