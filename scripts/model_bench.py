@@ -162,7 +162,9 @@ def run_model(parameters, env, code, charge, dark):
     if compiled.returncode != 0:
         raise BenchError(f"iverilog: {compiled.stderr.strip()}")
 
-    arguments = [f"+{name}={value:.9g}" for name, value in plusargs(parameters, dark).items()]
+    # ngspice's devices are silent in a transient, so the noise term is off
+    values = dict(plusargs(parameters, dark), enc=0.0)
+    arguments = [f"+{name}={value:.9g}" for name, value in values.items()]
     arguments += [f"+code={code}", f"+charge={charge:.9g}",
                   f"+inject_at={INJECT_AT * 1e9:g}", f"+stop_at={STOP_AT * 1e9:g}",
                   "+wave=model_wave.dat"]
