@@ -12,7 +12,7 @@ LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout picture demo check test signoff crossings clean
+.PHONY: all netlists logic layout picture demo check test signoff crossings op-points tb clean
 
 all: netlists logic layout
 
@@ -68,6 +68,11 @@ demo: all
 # run each block's shortest bench at the crossings, outside CI
 crossings: all
 	python3 scripts/crossings.py
+
+# operating points for the datasheet, on the schematic
+op-points: netlists
+	signoff sim signoff/gercap.toml op_points --corner tt,ss_cold --schematic
+	python3 scripts/op_table.py
 
 test:
 	python3 -m pytest -q tests
