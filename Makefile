@@ -36,6 +36,25 @@ build/xschem/csa_core_open.spice: build/xschem/csa_core.spice
 	  -e '/^X\(Mf\|Cf\) /s/ out\b/ feedback/g' $< > $@
 	@test $$(grep -c ' feedback' $@) -eq 3
 
+# netlist the channel testbench for a run outside signoff
+# The kit's .spiceinit goes beside the deck, because ngspice alone reads it there.
+tb: build/xschem/gercap_channel_tb.spice
+
+build/xschem/gercap_channel_tb.spice: tb/gercap_channel_tb.sch tb/xschemrc cells/gercap_channel.sym \
+  $(NETLISTS) build/xschem/pz_decoder_cosim.spice build/logic/pz_decoder.vvp
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(abspath tb/xschemrc) \
+	  --tcl 'set undo_type memory' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<)
+	@test -s $@ && grep -q ' gercap_channel$$' $@
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(dir $@)
+
+# decoder wrapper with the project's path in place of $ROOT
+# signoff fills in $ROOT for its own runs, and ngspice alone does not.
+build/xschem/pz_decoder_cosim.spice: spice/pz_decoder_cosim.spice
+	@mkdir -p $(dir $@)
+	sed 's|\$$ROOT|$(CURDIR)|g' $< > $@
+
 layout: $(LAYOUTS)
 
 # draw mf_unit and csa_core with the kit's generators
