@@ -12,7 +12,7 @@ LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic flow layout picture datasheet records demo check test signoff crossings clean
+.PHONY: all netlists logic flow layout picture datasheet records op-points tb demo check test signoff crossings clean
 
 all: netlists logic layout
 
@@ -35,6 +35,25 @@ build/xschem/csa_core_open.spice: build/xschem/csa_core.spice
 	sed -e 's/^\.subckt csa_core \(.*\)$$/.subckt csa_core_open \1 feedback/' \
 	  -e '/^X\(Mf\|Cf\) /s/ out\b/ feedback/g' $< > $@
 	@test $$(grep -c ' feedback' $@) -eq 3
+
+# netlist the channel testbench for a run outside signoff
+# The kit's .spiceinit goes beside the deck, because ngspice alone reads it there.
+tb: build/xschem/gercap_channel_tb.spice
+
+build/xschem/gercap_channel_tb.spice: tb/gercap_channel_tb.sch tb/xschemrc cells/gercap_channel.sym \
+  $(NETLISTS) build/xschem/pz_decoder_cosim.spice build/logic/pz_decoder.vvp
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(abspath tb/xschemrc) \
+	  --tcl 'set undo_type memory' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<)
+	@test -s $@ && grep -q ' gercap_channel$$' $@
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(dir $@)
+
+# decoder wrapper with the project's path in place of $ROOT
+# signoff fills in $ROOT for its own runs, and ngspice alone does not.
+build/xschem/pz_decoder_cosim.spice: spice/pz_decoder_cosim.spice
+	@mkdir -p $(dir $@)
+	sed 's|\$$ROOT|$(CURDIR)|g' $< > $@
 
 layout: $(LAYOUTS)
 
@@ -93,6 +112,11 @@ records: all
 # run each block's shortest bench at the crossings, outside CI
 crossings: all
 	python3 scripts/crossings.py
+
+# operating points for the datasheet, on the schematic
+op-points: netlists
+	signoff sim signoff/gercap.toml op_points --corner tt,ss_cold --schematic
+	python3 scripts/op_table.py
 
 test:
 	python3 -m pytest -q tests
