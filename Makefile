@@ -12,7 +12,7 @@ LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic flow layout picture datasheet records op-points tb demo check test signoff crossings clean
+.PHONY: all netlists logic flow layout picture datasheet records op-points tb typical check test signoff crossings clean
 
 all: netlists logic layout
 
@@ -78,7 +78,7 @@ doc/csa_core_layout.png: build/layout/csa_core.gds layout/picture.py
 DATASHEET_SIM := signoff sim signoff/gercap.toml
 DATASHEET_RUN := --corner tt --samples 0 -j 2
 
-datasheet: all picture
+datasheet: all picture op-points
 	$(DATASHEET_SIM) residual $(DATASHEET_RUN) --at npz=10,25,40 --at idark=35n
 	$(DATASHEET_SIM) noise_cdet $(DATASHEET_RUN) --at cdet=2p,3.7p,5p,8p
 	$(DATASHEET_SIM) inl $(DATASHEET_RUN) --at npz=10,40
@@ -96,7 +96,7 @@ flow:
 	bash flow/run.sh
 
 # run the channel at the typical corner
-demo: all
+typical: all
 	signoff sim signoff/gercap.toml channel --corner tt --at npz=25
 	signoff sim signoff/gercap.toml noise --corner tt
 	signoff sim signoff/gercap.toml rise --corner tt

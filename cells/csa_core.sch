@@ -50,13 +50,13 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=x}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l23 lab=out}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
-T {weak inversion at 0.25 mA: Vgs near 0.27 V keeps X low} 60 380 0 0 0.2 0.2 {}
+T {moderate inversion at 0.34 mA: Vgs near 0.28 V keeps X low} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 400 0 0 {name=M6 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 370 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 400 400 0 0 {name=l26 lab=vbn6}
 C {devices/lab_pin.sym} 440 430 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 440 400 0 1 {name=l28 lab=vss}
-T {sink: 0.25 mA, 25 bias units, drives 40 pF through a 50 Ohm pz load} 480 380 0 0 0.2 0.2 {}
+T {sink: 0.34 mA, 25 bias units, drives 40 pF through a 50 Ohm pz load} 480 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=Rs w=4e-6 l=2.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 370 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 840 430 0 0 {name=l36 lab=s2}

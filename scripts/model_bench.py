@@ -68,8 +68,23 @@ def simulate(name, deck, values, env):
     spiceinit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                              "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+    text = compose(deck, values, env)
+
+    # fill in the project's path where ngspice does not read the environment
+    # ngspice expands $ROOT in an include path but not in a d_cosim model's
+    # sim_args, so an included file that names it gets a local copy.
+    for path in re.findall(r"^\.include\s+(\S+)", text, flags=re.M):
+        if not os.path.isfile(path):
+            continue
+        with open(path, encoding="ascii") as stream:
+            included = stream.read()
+        if "$ROOT" in included:
+            local = os.path.join(folder, os.path.basename(path))
+            with open(local, "w", encoding="ascii") as stream:
+                stream.write(included.replace("$ROOT", ROOT))
+            text = text.replace(f".include {path}\n", f".include {local}\n")
     with open(os.path.join(folder, "run.sp"), "w", encoding="ascii") as stream:
-        stream.write(compose(deck, values, env))
+        stream.write(text)
 
     print(f"model: running {name} ({deck})", file=sys.stderr)
     run_env = dict(os.environ, PDK="ihp-sg13g2", ROOT=ROOT)

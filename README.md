@@ -2,7 +2,7 @@
 
 GERCAP is one charge-sensitive preamplifier channel for avalanche-photodiode readout in a preclinical PET/CT scanner, on IHP SG13G2 at 1.2 V. A modified telescopic cascode integrates the detector charge on a 1 pF feedback capacitor Cf. A PMOS feedback transistor Mf discharges Cf, and a slow servo holds Mf in its linear region whatever the APD dark current. The servo's gain follows the dark current through a replica of Mf, which also speeds up its approach at power-up. A source follower drives the feedback pair and a pole-zero network of N copies of the Mf-Cf unit, which share Mf's gate and deliver N times the feedback current to the shaper input (pz). N is set from 10 to 40 by six static pins through a small decoder, and it also trims the gain from pixel to pixel.
 
-The topology follows the 1.8 V design of *Design of a low-noise charge preamplifier for a PET/CT scanner in 0.18 um CMOS* (K. M.-C. Koua, Université de Sherbrooke, 2010, sections 3.3.4 and 4.3 to 4.7), moved to sg13_lv devices at 1.2 V.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, results, main curves, operating points at the slow cold corner and what a user of the channel meets in a scanner. The topology follows the 1.8 V design of *Design of a low-noise charge preamplifier for a PET/CT scanner in 0.18 um CMOS* (K. M.-C. Koua, Université de Sherbrooke, 2010, sections 3.3.4 and 4.3 to 4.7), moved to sg13_lv devices at 1.2 V.
 
 ```
  APD + parasitics          csa_core
@@ -28,7 +28,7 @@ The units run saturated, so the pz level does not matter as long as it stays bel
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (47 CPU-minutes, 6.6 minutes on 8 cores). csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. No figure comes from the model. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
+Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (47 CPU-minutes, 6.6 minutes on 8 cores). csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. The model agreement row compares the real-number model with the transistors, and the decoder's rows come from its Icarus testbench through the model and from its routed layout. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
 
 | Row | Bench | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,10 @@ Every figure below comes from one `signoff run signoff/gercap.toml` of the desig
 | Charge over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.94 | ff_hot, N = 10 | extracted core |
 | Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg | tt, 10 nA | extracted core |
 | Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us | ss_hot, 10 nA | extracted core |
-| Decoder testbench failures, unknown outputs | logic | 0 | 0 | | | |
+| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.6% | 2.3% | see below | model and extracted core |
+| Decoder testbench through the model: failures, unknown outputs | logic | 0 | 0, 0 | | | RTL and model |
+| Decoder setup and hold slack, 5% derate | flow | at least 0 ns | 4.55 ns, 4.20 ns | | slow, fast | routed decoder |
+| Decoder routing violations | flow | 0 | 0 | | | routed decoder |
 | Loop phase margin, pz into 50 Ohm, N = 40 | loop_low_load | at least 55 deg | 71 deg | 68 deg | ff_hot, 2 pF | schematic |
 | Rise, pz into 50 Ohm, N = 40 | rise_low_load | at most 15 ns | 7.8 ns | 10.3 ns | ss_hot | extracted core |
 | INL, pz into 50 Ohm, N = 40 | inl_low_load | at most 2% | 0.51% | 0.73% | ff_hot | extracted core |
@@ -55,7 +58,7 @@ Every figure below comes from one `signoff run signoff/gercap.toml` of the desig
 
 The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and divided by the peak of the shaped response to a unit charge, which is taken from the complex transimpedance. That peak reads 3% below the charge gain at the shaper's centre frequency, which the first estimate used, and it put ss_hot at 454 e-, over the 450 e- stretch row. M2 now runs at half its former current density (140/1 um) with 150 Ohm of rppd in its source, and its bias diode MP2 has 10.5 kOhm in its own. The degeneration lowers M2's noise current and brought ss_hot to 442 e- on the extracted core.
 
-The pixel-to-pixel gain under mismatch (charge delivered over N Q, 20 fixed-seed samples at tt) spreads with a standard deviation of 1.3% at N = 10 and 1.2% at N = 40, from 0.957 to 1.017. Mf's drop spreads with a standard deviation of 4.8 mV around 42 mV at 10 nA and 44 mV at 60 nA, from 35.5 to 53.7 mV, mostly from the offsets of the servo pair and of the vref replica. The model agreement row and the decoder's OpenROAD rows are not built yet and stand in signoff/pending, together with the fault that needs the model.
+The pixel-to-pixel gain under mismatch (charge delivered over N Q, 20 fixed-seed samples at tt) spreads with a standard deviation of 1.3% at N = 10 and 1.2% at N = 40, from 0.957 to 1.017. Mf's drop spreads with a standard deviation of 4.8 mV around 42 mV at 10 nA and 44 mV at 60 nA, from 35.5 to 53.7 mV, mostly from the offsets of the servo pair and of the vref replica.
 
 ### Servo and start-up
 
@@ -64,6 +67,16 @@ The servo's tail current is mirrored from a replica of Mf (MR in dark_servo) who
 The design's own targets are at least 65 degrees of servo margin and at most 40 us of start-up at every corner and crossing, at 10 and 60 nA. The locked servo bench runs N = 10, where fewer unit gates on vgf leave the crossover highest, and servo_n40 runs N = 40. At the four corners the margin is at least 70 degrees at N = 10 and 73 degrees at N = 40, and start-up takes at most 35.7 us (ss_hot, 10 nA). At the crossings (doc/crossings.md) the margin is at least 66.2 degrees, and start-up takes at most 40.2 us, at fast transistors with wcs passives, 1.32 V and 85 C and 10 nA, so the start-up target is missed there by 0.2 us. At that crossing the wcs resistor in the vref replica raises Mf's drop to 58 mV, while out can climb at most 10 mV/us at 10 nA (the dark current into Cf). A larger tail or a fixed floor under it brought that case to 38 us in trial runs, but took the margin below 65 degrees at fast, 1.32 V and -10 C.
 
 A change of N on the pins disturbs out and vgf, because the units switched in or out change the load on vgf and their drains move. At 10 nA, out and vgf are back within 2 mV of their new levels 15 to 22 us after N goes from 10 to 40, and 29 to 50 us after it goes from 40 to 10 (50 us at ss_cold). At 60 nA both take 7 to 14 us. These come from the start-up deck with the pins switched 70 us after power-up, at the four corners on the extracted core. A unit that is switched off leaves its drain floating, and the drain then charges toward out through the unit's own transistor, so a step to fewer units takes longest. Set N before use, or allow 50 us after a change. The pz level itself settles within 1 us.
+
+### Model
+
+model/gercap_model.sv is a real-number model of the channel from charge to pz, with the decoder's enables as its input. doc/model.md gives its equations. The model bench fits its parameters at each corner from runs of the core with its bias, servo and load, of mf_unit, of the pole-zero array into its load, of the servo loop and of the noise bench, then compares its 50 fC pz peak at N = 10 with the whole channel and its decoder. The fit is in scripts/model_fit.py and has its own tests. The planted fault bias_lines_swapped exchanges vbp2 and vbp3 where gercap_analog joins the blocks. The channel still settles, but at the slow cold corner its pz peak falls 10% below the intact channel's, while the model, whose block runs join the blocks in their own decks, keeps the intact peak, so the model agreement row fails.
+
+`make records` runs the model bench at tt and writes doc/model_records.md, a generated file with the linearity from 1 to 150 fC, trains of 50 fC pulses at 0.1 to 3 Mcps and pile-up of two pulses at 10 ns to 2 us. Each record says that it is a model result, and one point of each is checked against a transistor run of the whole channel. It takes about 75 CPU-seconds and is not part of CI.
+
+### Decoder flow
+
+The decoder goes through the stock OpenROAD-flow-scripts on ihp-sg13g2 by one script, flow/run.sh (`make flow`), which keeps all its work in build/flow. The decoder has no clock, and n is static in use, so the SDC times every path from n to en against a virtual clock of 10 ns, with 2 ns of input and 2 ns of output delay, an sg13g2_buf_1 driving each input and 50 fF on each output. That period is a conservative bound, chosen so that the paths are really timed. The flow repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty loaded together, and the SDC derates every delay by 5% (0.95 early, 1.05 late). The stock `make lvs` fails as installed, so it is not run. The flow bench, scripts/flow_bench.sh, runs the flow from scratch, then times the routed netlist with its extracted SPEF in OpenSTA once per corner. It prints the worst setup and hold slack and the detailed router's final violation count. In the flow bench run of the committed design (routed layout, extracted parasitics), the worst setup slack was 4.552 ns (slow corner) and the worst hold slack 4.201 ns (fast corner), with no routing violations. The design has 94 cells (749 um²) on a 95 um x 95 um die, and the bench took 53 s of CPU time.
 
 ### Crossings
 
@@ -90,31 +103,33 @@ signoff/gercap.toml simulates every channel row on the extracted csa_core and mf
 
 ## Using it
 
-You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
+You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
 
 Run the channel at the typical corner and print its main figures:
 
-    make demo
+    make typical
 
 Pass the tests (pytest on the measurement scripts, then `signoff run` on each configuration in signoff/):
 
     make check
 
-`make netlists` writes the leaf netlists from the xschem schematics in cells/ into build/xschem/, `make layout` draws csa_core and mf_unit into build/layout/, and `make logic` compiles the decoder for d_cosim. `make picture` renders the core's layout into doc/csa_core_layout.png, and `make crossings` writes doc/crossings.md. `signoff sim signoff/gercap.toml BENCH --corner tt` runs one bench at one corner.
+`make datasheet` runs the benches behind the datasheet's curves and operating points at tt and ss_cold and redraws the PNGs in doc/, `make records` writes the model records, `make flow` places and routes the decoder, and `make tb` netlists the channel's testbench schematic. `make netlists` writes the leaf netlists from the xschem schematics in cells/ into build/xschem/, `make layout` draws csa_core and mf_unit into build/layout/, and `make logic` compiles the decoder for d_cosim. `make picture` renders the core's layout into doc/csa_core_layout.png, and `make crossings` writes doc/crossings.md. `signoff sim signoff/gercap.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Design files
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells in xschem: csa_core, csa_bias, mf_unit, pz_switch, dark_servo |
+| cells/ | leaf cells in xschem: csa_core, csa_bias, mf_unit, pz_switch, dark_servo, and the symbol of gercap_channel |
 | spice/ | pz_array (10 fixed and 30 switched units, each written out), gercap_analog, gercap_channel, and the decoder's co-simulation wrapper |
 | layout/ | Magic script of csa_core and mf_unit, the EXTBlock fix for its GDS and the picture script |
 | rtl/ | pz_decoder in SystemVerilog |
-| tb/ | the decoder's self-checking Icarus testbench |
+| model/ | gercap_model, the channel's real-number model |
+| tb/ | the decoder's self-checking testbench through the model, the model's testbenches, and the channel's testbench schematic |
+| flow/ | the decoder's OpenROAD configuration, SDC and flow script |
 | benches/ | ngspice testbenches and the shared fixture (APD model, injection, loads, code pins) |
-| scripts/ | ENC estimate, pulse and loop-gain measurements, decoder builds, crossing runs |
+| scripts/ | ENC estimate, pulse and loop-gain measurements, the model bench and its fit, model records, flow reports, datasheet curves and operating points, decoder builds, crossing runs |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, crossing runs and the core's layout picture |
+| doc/ | datasheet, model, model records, operating points, design review, design failures, crossing runs and the curves |
 
 MOS junction areas and perimeters are left to the PDK's model, which computes them from w and ng when none are given. The enables reach the pole-zero units active high through a two-inverter buffer, so an asserted enable turns its unit on.
 
@@ -138,6 +153,8 @@ CPU time of the runs of each bench at the typical corner, measured with `signoff
 | channel | supply ramp, transient 41.1 us with the decoder | 3 | 36.1 s |
 | startup | supply ramp, transient 100 us with the decoder | 2 | 17.4 s |
 | loop_low_load, rise_low_load, inl_low_load, channel_low_load | as above, pz into 50 Ohm | 3, 1, 1, 3 | 2.9, 8.9, 20.2, 31.3 s |
-| logic | Icarus, all 64 codes | 1 | 0.9 s |
+| model | five block runs, the model in Icarus and the whole channel | 1 | 28 s |
+| logic | Icarus, all 64 codes up and down through the model | 1 | 6.8 s |
+| flow | OpenROAD flow of the decoder and OpenSTA at two corners | 1 | 53 s |
 
 A whole `signoff run signoff/gercap.toml` took 47.1 CPU-minutes (6.6 minutes on 8 cores), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes, within the 60 CPU-minutes that keep CI near 30 minutes on a 2-core machine.
