@@ -40,6 +40,18 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def read_figures(text, strict=None):
+    """Figures printed as name = number; with strict, every line must be one."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        elif strict:
+            raise BenchError(f"{strict}: stray output line {line!r}")
+    return figures
+
+
 def compose(deck, values, env):
     """Deck text with the corner's header, the cells and the values written in."""
     with open(os.path.join(ROOT, "benches", deck), encoding="ascii") as stream:
@@ -101,12 +113,7 @@ def simulate(name, deck, values, env):
         detail = fatal[0].strip() if fatal else f"exit status {result.returncode}"
         raise BenchError(f"{name}: ngspice failed ({detail}); see {folder}/run.log")
 
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return folder, figures
+    return folder, read_figures(result.stdout)
 
 
 def run_script(name, folder, argv):
@@ -116,13 +123,7 @@ def run_script(name, folder, argv):
                             env=dict(os.environ, SIGNOFF_DIR=folder))
     if result.returncode != 0:
         raise BenchError(f"{name} in {folder}: {result.stderr.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            raise BenchError(f"{name}: stray output line {line!r}")
-        figures[match.group(1)] = float(match.group(2))
-    return figures
+    return read_figures(result.stdout, strict=name)
 
 
 def block_runs(env):
@@ -188,11 +189,7 @@ def run_model(parameters, env, code, charge, dark):
                             capture_output=True, text=True, timeout=SIMULATION_TIMEOUT)
     if result.returncode != 0:
         raise BenchError(f"vvp: {result.stderr.strip() or result.stdout.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = read_figures(result.stdout)
     model_fit.require(figures, ("model_peak_mv", "model_charge_fc"), "model run")
     return figures
 

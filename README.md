@@ -43,7 +43,7 @@ Every figure below comes from one `signoff run signoff/gercap.toml` of the desig
 | Charge over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.94 | ff_hot, N = 10 | extracted core |
 | Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg | tt, 10 nA | extracted core |
 | Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us | ss_hot, 10 nA | extracted core |
-| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.6% | 2.3% | see below | model and extracted core |
+| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.5% | 1.5% | tt | model and extracted core |
 | Decoder testbench through the model: failures, unknown outputs | logic | 0 | 0, 0 | | | RTL and model |
 | Decoder setup and hold slack, 5% derate | flow | at least 0 ns | 4.55 ns, 4.20 ns | | slow, fast | routed decoder |
 | Decoder routing violations | flow | 0 | 0 | | | routed decoder |

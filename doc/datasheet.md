@@ -54,7 +54,7 @@ Every transistor-level figure comes from `signoff run signoff/gercap.toml` at th
 | Charge at pz over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.94 at ff_hot | extracted core |
 | Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg | extracted core |
 | Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us at ss_hot | extracted core |
-| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.6% | see below | model and extracted core |
+| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.5% | 1.5% at tt | model and extracted core |
 | Decoder testbench failures, unknown outputs after power-up | logic | 0 | 0, 0 | | model and RTL |
 | Decoder setup and hold slack, slow and fast with 5% derate | flow | at least 0 ns | 4.55 ns, 4.20 ns | | routed decoder |
 | Decoder routing violations | flow | 0 | 0 | | routed decoder |
@@ -123,4 +123,4 @@ The topology is the modified telescopic cascode of *Design of a low-noise charge
 
 ## Model
 
-doc/model.md gives the real-number model's equations and the block runs that its parameters come from. The model agrees with the whole channel within 1.2 to 2.3% on the 50 fC pz peak at the four corners (model bench, extracted core).
+doc/model.md gives the real-number model's equations and the block runs that its parameters come from. The model agrees with the whole channel within 0.3 to 1.5% on the 50 fC pz peak at the four corners (model bench, extracted core).
