@@ -111,7 +111,7 @@ The topology is the modified telescopic cascode of *Design of a low-noise charge
 
 **Dark current.** The servo holds Mf's drop between 36 and 49 mV for dark currents from 3 to 200 nA at the four corners (servo bench at 3, 5, 100 and 200 nA, extracted core), with at least 62 degrees of servo margin. The specified range is 10 to 60 nA. At 200 nA vgf falls to 68 mV at the slow cold corner, which is the end of the servo's output range there.
 
-**DC current into the shaper.** The units are saturated and each carries about 1.3 times the dark current, so pz sources N times that into the shaper's input (45 nA a unit at 35 nA in the model bench's fit at tt, 0.45 uA at N = 10 and 1.8 uA at N = 40). Into 2 kOhm this lifts pz by about 1 to 4 mV.
+**DC current into the shaper.** The units are saturated and each carries about 1.3 times the dark current, so pz sources N times that into the shaper's input. The model bench's fit at tt gives 45 nA a unit at 35 nA of dark current, 0.45 uA at N = 10 and 1.8 uA at N = 40. In the start-up runs at tt with N = 40, pz settles at 1.1 mV into 2 kOhm at 10 nA (0.55 uA) and at 6.2 mV at 60 nA (3.1 uA). A shaper with a DC-coupled input must take about 3 uA at N = 40 and 60 nA. These figures were taken at tt only.
 
 **Change of N.** After the pins change, out and vgf are back within 2 mV in 15 to 22 us for N from 10 to 40 and in 29 to 50 us for N from 40 to 10 at 10 nA, and in 7 to 14 us at 60 nA (start-up deck with the pins switched 70 us after power-up, four corners, extracted core). Set N before use, or allow 50 us after a change.
 
