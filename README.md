@@ -28,7 +28,7 @@ The units run saturated, so the pz level does not matter as long as it stays bel
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (47 CPU-minutes, 6.6 minutes on 8 cores). csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. The model agreement row compares the real-number model with the transistors, and the decoder's rows come from its Icarus testbench through the model and from its routed layout. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
+Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (35 CPU-minutes with its planted faults, 4.9 minutes on 8 cores). csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. The model agreement row compares the real-number model with the transistors, and the decoder's rows come from its Icarus testbench through the model and from its routed layout. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
 
 | Row | Bench | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ signoff/gercap.toml simulates every channel row on the extracted csa_core and mf
 
 ## Using it
 
-You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
+You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF PASS too, and signoff/pending lists nothing.
 
 Run the channel at the typical corner and print its main figures:
 
@@ -157,4 +157,4 @@ CPU time of the runs of each bench at the typical corner, measured with `signoff
 | logic | Icarus, all 64 codes up and down through the model | 1 | 6.8 s |
 | flow | OpenROAD flow of the decoder and OpenSTA at two corners | 1 | 53 s |
 
-A whole `signoff run signoff/gercap.toml` took 47.1 CPU-minutes (6.6 minutes on 8 cores), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes, within the 60 CPU-minutes that keep CI near 30 minutes on a 2-core machine.
+A whole `signoff run signoff/gercap.toml`, with its three planted faults, took 34.6 CPU-minutes (4.9 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes, within the 60 CPU-minutes that keep CI near 30 minutes on a 2-core machine.

@@ -39,7 +39,7 @@ cells/gercap_channel.sym is the channel's xschem symbol. It netlists to the SPIC
 
 ## Results
 
-Every transistor-level figure comes from `signoff run signoff/gercap.toml` at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. csa_core and mf_unit are simulated from their extracted layouts (capacitance only). The bias, servo, switches and decoder are schematic with estimated wire loads, and the loop benches use a schematic copy of the core with its loop opened. Worst is the worst over the corners and the parameters of the row.
+Every figure in the table comes from one `signoff run signoff/gercap.toml` of the design as committed, which ends in SIGNOFF PASS, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. csa_core and mf_unit are simulated from their extracted layouts (capacitance only). The bias, servo, switches and decoder are schematic with estimated wire loads, and the loop benches use a schematic copy of the core with its loop opened. Worst is the worst over the corners and the parameters of the row.
 
 | Figure | Bench | Limit | tt | Worst | Netlist |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every transistor-level figure comes from `signoff run signoff/gercap.toml` at th
 | Charge at pz over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.94 at ff_hot | extracted core |
 | Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg | extracted core |
 | Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us at ss_hot | extracted core |
-| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.5% | 1.5% at tt | model and extracted core |
+| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.5% | 1.5% at tt (0.27% at ss_hot) | model and extracted core |
 | Decoder testbench failures, unknown outputs after power-up | logic | 0 | 0, 0 | | model and RTL |
 | Decoder setup and hold slack, slow and fast with 5% derate | flow | at least 0 ns | 4.55 ns, 4.20 ns | | routed decoder |
 | Decoder routing violations | flow | 0 | 0 | | routed decoder |
@@ -103,9 +103,9 @@ The topology is the modified telescopic cascode of *Design of a low-noise charge
 | Mf | 0.3/1.2 um in strong inversion, gate at 0 V (4.3) | 60/0.3 um in weak inversion, gate driven by a servo | with 1.2 V there is no gate drive left for strong inversion, and a fixed gate would let out drift with the dark current |
 | Dark-current bias | none | dark_servo holds Mf's drop near 45 mV | keeps Mf linear from 10 to 60 nA at every corner |
 | Current split of M2 and M3 | 90/10 (4.5.2) | 70/30, M2 degenerated with 150 Ohm | M4 must not cut off when a 1 ns edge steps M1's current |
-| Input device | NMOS, 620/0.4 um (4.4) | NMOS, 600/0.5 um in 30 fingers | SG13G2's long-channel NMOS has a low threshold, so the NMOS stack still fits 1.08 V |
+| Input device | NMOS, 620/0.4 um (4.4, 4.5.2) | NMOS, 600/0.5 um in 30 fingers | SG13G2's long-channel NMOS has a low threshold, so the NMOS stack still fits 1.08 V |
 | Follower | M5 150/0.4 um, gain 0.82 (4.6) | M5 300/0.5 um at 0.25 mA | drives 40 pF of unit capacitors at N = 40 into 50 Ohm within the rise limit |
-| Bias lines | filtered | filtered below 250 kHz and bypassed for 5 to 10 us at power-up | start-up within 50 us without the filters' noise |
+| Bias lines | RC-filtered (3.3.4) | filtered below 250 kHz and bypassed for 5 to 10 us at power-up | start-up within 50 us without the filters' noise |
 
 ## Using the channel
 
