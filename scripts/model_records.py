@@ -17,7 +17,10 @@ UNITS = 10
 DARK = 35e-9
 CHARGE = 50e-15
 SEED = 20261223
-RATES = (1e5, 1e6, 3e6)
+# 50 fC is a 511 keV event, and 5.8 fC a 60 keV X-ray on the same scale
+TRAINS = ((1e5, 50e-15), (1e6, 50e-15), (3e6, 50e-15), (1e7, 50e-15), (1e7, 5.8e-15))
+CHECK_RATE = 1e6
+SERVO_CHECKED = 200e-9
 TRAIN_SPAN = 100e-6
 CHECK_SPAN = 12e-6
 SPACINGS = (2000e-9, 1000e-9, 500e-9, 200e-9, 100e-9, 50e-9, 20e-9, 10e-9)
@@ -104,7 +107,10 @@ def heights(time, pz, starts):
         stop = starts[index + 1] if index + 1 < len(starts) else time[-1]
         level = float(np.interp(start, time, pz))
         inside = (time > start) & (time <= stop)
-        found.append(float(np.max(pz[inside]) - level))
+
+        # pulses closer than the record's grid see only the level at the next one
+        highest = max(np.max(pz[inside], initial=-np.inf), float(np.interp(stop, time, pz)))
+        found.append(highest - level)
     return np.array(found)
 
 
@@ -165,15 +171,15 @@ def train_figures(time, out, pz, vgf, starts):
 
 def count_rate(model, env, rng):
     results = []
-    for rate in RATES:
+    for rate, charge in TRAINS:
         starts = arrivals(rate, TRAIN_SPAN, rng)
-        record = model.pulses(f"train_{rate:.0e}", starts, [CHARGE] * len(starts),
-                              TRAIN_SPAN + 1e-6)
-        results.append((rate, train_figures(*record, starts)))
+        record = model.pulses(f"train_{rate:.0e}_{charge * 1e15:.1f}fC", starts,
+                              [charge] * len(starts), TRAIN_SPAN + 1e-6)
+        results.append((rate, charge, train_figures(*record, starts)))
 
-    # check the first 12 us of the 1 Mcps train on the transistors
+    # check the first 12 us of a 1 Mcps train of 50 fC on the transistors
     rng = np.random.default_rng(SEED)
-    starts = arrivals(RATES[1], CHECK_SPAN, rng)
+    starts = arrivals(CHECK_RATE, CHECK_SPAN, rng)
     model_record = model.pulses("train_check", starts, [CHARGE] * len(starts), CHECK_SPAN)
     transistor_record = transistor_pulses(env, "train_check", starts, [CHARGE] * len(starts),
                                           CHECK_SPAN)
@@ -243,19 +249,26 @@ def write_document(path, run, linear, rates, rate_check, single, pairs, pair_che
         "",
         "## Count rate",
         "",
-        f"Trains of 50 fC pulses with Poisson arrivals (seed {SEED}) ran for "
-        f"{TRAIN_SPAN * 1e6:.0f} us. The shifts are the means over the second half of each train, "
-        "against the levels before the first pulse, and the peaks are pz above its level just "
-        "before each pulse.",
+        f"Trains of pulses with Poisson arrivals (seed {SEED}) ran for {TRAIN_SPAN * 1e6:.0f} us, "
+        "up to the 10 Mcps that a CT channel meets (the thesis on the 1.8 V design, chapter 7). "
+        "50 fC stands for a 511 keV event and 5.8 fC for a 60 keV X-ray, on the scale of 57.7 fC "
+        "at 600 keV (the same thesis, section 4.2). The shifts are the means over the second half "
+        "of each train, against the levels before the first pulse, and the peaks are pz above "
+        "its level just before each pulse. Mf carries the dark current and the mean signal "
+        "current, which the last column gives.",
         "",
-        "| Rate | Pulses | out baseline shift | vgf shift | pz baseline shift | Mean pz peak | Peak spread |",
-        "|---|---|---|---|---|---|---|",
+        "| Rate | Charge | Pulses | out baseline shift | vgf shift | pz baseline shift | "
+        "Mean pz peak | Peak spread | Mean current in Mf |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for rate, figures in rates:
+    for rate, charge, figures in rates:
+        mean = DARK + rate * charge
+        flag = "" if mean <= SERVO_CHECKED else ", beyond the transistor check"
         lines.append(
-            f"| {rate / 1e6:g} Mcps | {figures['pulses']} | {figures['out_shift_mv']:+.2f} mV | "
-            f"{figures['vgf_shift_mv']:+.2f} mV | {figures['pz_base_mv']:+.3f} mV | "
-            f"{figures['peak_mean_mv']:.2f} mV | {figures['peak_spread_pct']:.2f}% |")
+            f"| {rate / 1e6:g} Mcps | {charge * 1e15:g} fC | {figures['pulses']} | "
+            f"{figures['out_shift_mv']:+.2f} mV | {figures['vgf_shift_mv']:+.2f} mV | "
+            f"{figures['pz_base_mv']:+.3f} mV | {figures['peak_mean_mv']:.2f} mV | "
+            f"{figures['peak_spread_pct']:.2f}% | {mean * 1e9:.0f} nA{flag} |")
     lines += [
         "",
         f"Transistor check over the first {CHECK_SPAN * 1e6:.0f} us of a 1 Mcps train "
@@ -263,8 +276,10 @@ def write_document(path, run, linear, rates, rate_check, single, pairs, pair_che
         f"{rate_check['peak_error_pct']:.1f}% of the channel's, and out ends at "
         f"{rate_check['out_model_mv']:.1f} mV in the model and "
         f"{rate_check['out_transistor_mv']:.1f} mV on the transistors. The model holds vgf "
-        "without the limits of the servo's output range, so a rate that would drive vgf out "
-        "of that range is not seen as a failure here.",
+        "without the limits of the servo's output range. On the transistors the servo bench "
+        f"held Mf's drop for dark currents up to {SERVO_CHECKED * 1e9:.0f} nA at the four "
+        "corners, so a train whose mean current in Mf is above that is marked as beyond the "
+        "transistor check.",
         "",
         "## Pile-up",
         "",

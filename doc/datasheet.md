@@ -115,7 +115,7 @@ The topology is the modified telescopic cascode of *Design of a low-noise charge
 
 **Change of N.** After the pins change, out and vgf are back within 2 mV in 15 to 22 us for N from 10 to 40 and in 29 to 50 us for N from 40 to 10 at 10 nA, and in 7 to 14 us at 60 nA (start-up deck with the pins switched 70 us after power-up, four corners, extracted core). Set N before use, or allow 50 us after a change.
 
-**Count rate.** At 1 Mcps of 50 fC pulses, out's baseline stays within 1.1 mV of its rest level, vgf moves by 25 mV and the pz peaks spread by 3.3%. At 3 Mcps vgf moves by 51 mV and the peaks spread by 5.7%. These are model results (doc/model_records.md), with the first 12 us of the 1 Mcps train checked against the transistors within 1.5%.
+**Count rate.** At 1 Mcps of 50 fC pulses, out's baseline stays within 1.1 mV of its rest level, vgf moves by 25 mV and the pz peaks spread by 3.3%. At the 10 Mcps that a CT channel meets, trains of 5.8 fC pulses (a 60 keV X-ray on the scale of 50 fC at 511 keV) move vgf by 33 mV and out's baseline by less than 1 mV, and the peaks spread by 19%, mostly from pile-up on the 20 ns pole of N = 10 into 2 kOhm. These are model results (doc/model_records.md), with the first 12 us of a 1 Mcps train checked against the transistors within 1.5%. The mean current in Mf is then 93 nA, inside the 200 nA up to which the servo was checked on the transistors. 50 fC pulses at 10 Mcps would need 535 nA, beyond that check.
 
 **Pile-up.** Two 50 fC pulses 100 ns apart are read within 1% of a single pulse into 2 kOhm at N = 10. At 50 ns the second reads 5% low, and at 20 ns 15% low. These are model results, checked against the transistors at 100 ns.
 

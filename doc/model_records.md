@@ -13,19 +13,21 @@ The peak of pz above its baseline was taken for every charge from 1 to 150 fC in
 | 5 to 150 fC | 0.237% |
 | 1 to 150 fC | 0.244% |
 
-Transistor check at 150 fC: the model's peak is 91.77 mV and the channel's 89.56 mV (+2.5%). The model's amplifier is linear, so its linearity comes from Mf alone and is the better for it.
+Transistor check at 150 fC: the model's peak is 91.77 mV and the channel's 89.56 mV (+2.5%). The model's amplifier is linear, so its nonlinearity comes from Mf's exponential law alone, and it reads higher than the inl bench does on the transistors.
 
 ## Count rate
 
-Trains of 50 fC pulses with Poisson arrivals (seed 20261223) ran for 100 us. The shifts are the means over the second half of each train, against the levels before the first pulse, and the peaks are pz above its level just before each pulse.
+Trains of pulses with Poisson arrivals (seed 20261223) ran for 100 us, up to the 10 Mcps that a CT channel meets (the thesis on the 1.8 V design, chapter 7). 50 fC stands for a 511 keV event and 5.8 fC for a 60 keV X-ray, on the scale of 57.7 fC at 600 keV (the same thesis, section 4.2). The shifts are the means over the second half of each train, against the levels before the first pulse, and the peaks are pz above its level just before each pulse. Mf carries the dark current and the mean signal current, which the last column gives.
 
-| Rate | Pulses | out baseline shift | vgf shift | pz baseline shift | Mean pz peak | Peak spread |
-|---|---|---|---|---|---|---|
-| 0.1 Mcps | 8 | -1.24 mV | -3.07 mV | +0.017 mV | 30.31 mV | 0.27% |
-| 1 Mcps | 97 | -1.06 mV | -24.82 mV | +1.688 mV | 30.12 mV | 3.28% |
-| 3 Mcps | 294 | +1.11 mV | -51.36 mV | +4.216 mV | 30.01 mV | 5.70% |
+| Rate | Charge | Pulses | out baseline shift | vgf shift | pz baseline shift | Mean pz peak | Peak spread | Mean current in Mf |
+|---|---|---|---|---|---|---|---|---|
+| 0.1 Mcps | 50 fC | 8 | -1.24 mV | -3.07 mV | +0.017 mV | 30.31 mV | 0.27% | 40 nA |
+| 1 Mcps | 50 fC | 97 | -1.06 mV | -24.82 mV | +1.688 mV | 30.12 mV | 3.28% | 85 nA |
+| 3 Mcps | 50 fC | 294 | +1.11 mV | -51.36 mV | +4.216 mV | 30.03 mV | 5.44% | 185 nA |
+| 10 Mcps | 50 fC | 1038 | -1.02 mV | -86.36 mV | +12.906 mV | 29.52 mV | 21.12% | 535 nA, beyond the transistor check |
+| 10 Mcps | 5.8 fC | 1013 | -0.76 mV | -32.57 mV | +1.512 mV | 3.31 mV | 18.56% | 93 nA |
 
-Transistor check over the first 12 us of a 1 Mcps train (10 pulses): the model's pz peaks are within 1.5% of the channel's, and out ends at 327.8 mV in the model and 330.2 mV on the transistors. The model holds vgf without the limits of the servo's output range, so a rate that would drive vgf out of that range is not seen as a failure here.
+Transistor check over the first 12 us of a 1 Mcps train (10 pulses): the model's pz peaks are within 1.5% of the channel's, and out ends at 327.8 mV in the model and 330.2 mV on the transistors. The model holds vgf without the limits of the servo's output range. On the transistors the servo bench held Mf's drop for dark currents up to 200 nA at the four corners, so a train whose mean current in Mf is above that is marked as beyond the transistor check.
 
 ## Pile-up
 
