@@ -33,8 +33,9 @@ level showed.
      - RL goes from pz to vss. The units run saturated, so the level of pz
        does not matter, and vref only sets the servo target.
      - every pz figure is taken above its pre-pulse baseline, function rows,
-       model_agreement (the model's block runs join the blocks in their own
-       decks, so a wrong return in the channel shows as a peak error)
+       model_agreement (the model's runs for gain, rise, decay and unit share
+       join the blocks in their own decks, so a wrong return in the channel
+       shows as a peak error)
      - met
    * - 3
      - Start-up took 200 us in the plan.
