@@ -4,6 +4,7 @@ GERCAP start-up testbench
 .include $ROOT/spice/pz_decoder_cosim.spice
 .include $ROOT/spice/gercap_channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/enable_count.spice
 
 * supply and bias current ramp together in 1 us, N = 40 on the pins
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -14,12 +15,23 @@ xdetector in 0 apd_detector cdet=3.7p idark={idark}
 xload pz 0 pz_load
 
 .csparam idark_used={idark}
+.csparam enables_expected=30
 .control
 set num_threads=1
 let idark_na = idark_used * 1e9
 print idark_na
-save v(out) v(pz)
+save v(out) v(pz) v(enabled)
 tran 20n 100u 0 100n
+* stop when the decoder did not drive N
+let enables_driven = v(enabled)[length(v(enabled)) - 1]
+print enables_driven
+if abs(enables_driven - enables_expected) > 0.5
+  echo "error: the decoder drove $&enables_driven enables, N asks for $&enables_expected"
+  quit 3
+end
+meas tran pz_highest max v(pz)
+let pz_max_mv = pz_highest * 1000
+print pz_max_mv
 wrdata out.dat v(out)
 wrdata pz.dat v(pz)
 .endc

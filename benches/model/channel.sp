@@ -4,6 +4,7 @@ GERCAP model comparison: whole channel with its decoder
 .include $ROOT/spice/pz_decoder_cosim.spice
 .include $ROOT/spice/gercap_channel.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/enable_count.spice
 
 * whole channel from its operating point, N on the static pins
 * The decoder's outputs start low, which is its settled state for N = 10,
@@ -20,14 +21,22 @@ xload pz 0 pz_load
 + v(xdut.xanalog.vcas)=0.65 v(xdut.xanalog.vbn6)=0.36 v(xdut.xanalog.vref)=0.33
 + v(xdut.xanalog.vgf)=0.2 v(out)=0.33 v(in)=0.29
 
+.csparam enables_expected={max(0, min(30, floor(npz + 0.5) - 10))}
 .control
 set num_threads=1
-save v(pz) i(vdd)
+save v(pz) i(vdd) v(enabled)
 tran 0.2n 400n 0 0.5n
 let idle_ma = -i(vdd)[0] * 1000
 print idle_ma
 if idle_ma < 0.8 or idle_ma > 2.5
   echo "error: supply current at the operating point is far from idle"
+  quit 3
+end
+* stop when the decoder did not drive N
+let enables_driven = v(enabled)[length(v(enabled)) - 1]
+print enables_driven
+if abs(enables_driven - enables_expected) > 0.5
+  echo "error: the decoder drove $&enables_driven enables, N asks for $&enables_expected"
   quit 3
 end
 wrdata pz.dat v(pz)
