@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS := csa_core csa_bias mf_unit pz_switch dark_servo
+CELLS := csa_core csa_bias mf_unit pz_switch dark_servo sh_bias sh_int sh_baseline sh_shape
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/csa_core_open.spice
 LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)

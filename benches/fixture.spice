@@ -90,3 +90,21 @@ e29 en29 vss vdd vss {29 < count}
 .subckt pz_low_load pz vss
 xload pz vss vss rppd w=20e-6 l=3.5e-6 b=0 m=1
 .ends pz_low_load
+
+* comparator input at so, 200 fF of cap_cmim
+.subckt so_load so vss
+xload so vss cap_cmim w=11.5e-6 l=11.5e-6 m=1
+.ends so_load
+
+* static trim and mode pins, 1 kOhm source each
+.subckt shaper_pins tp0 tp1 tp2 mode vdd vss tpcode=3 ct=0
+.param code={max(0, min(7, floor(tpcode + 0.5)))}
+e0 level0 vss vdd vss {floor(code / 1) - 2 * floor(code / 2)}
+e1 level1 vss vdd vss {floor(code / 2) - 2 * floor(code / 4)}
+e2 level2 vss vdd vss {floor(code / 4) - 2 * floor(code / 8)}
+emode levelmode vss vdd vss {ct > 0.5}
+r0 level0 tp0 1k
+r1 level1 tp1 1k
+r2 level2 tp2 1k
+rmode levelmode mode 1k
+.ends shaper_pins

@@ -1,0 +1,211 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -280 0 0 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} -400 -240 0 0 {name=p_vss lab=vss}
+C {devices/iopin.sym} -400 -200 0 0 {name=p_pz lab=pz}
+C {devices/ipin.sym} -400 -160 0 0 {name=p_s1 lab=s1}
+C {devices/ipin.sym} -400 -120 0 0 {name=p_iref lab=iref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {iref diode, 2 uA a finger} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MNV l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=vref}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=iref}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
+T {2 uA through RV} 480 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RV w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 840 30 0 0 {name=l10 lab=vref}
+T {125 kOhm: reference 0.25 V below vdd} 900 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CV model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 170 0 0 {name=l11 lab=vref}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l12 lab=vdd}
+T {2 pF reference filter} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=MNT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 170 0 1 {name=l13 lab=pt}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l14 lab=iref}
+C {devices/lab_pin.sym} 440 230 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 440 200 0 1 {name=l16 lab=vss}
+T {2 uA into the tail diode} 480 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=MPT l=2u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 170 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l18 lab=pt}
+C {devices/lab_pin.sym} 860 230 0 1 {name=l19 lab=pt}
+C {devices/lab_pin.sym} 860 200 0 1 {name=l20 lab=vdd}
+T {twenty fingers: 0.1 uA a finger} 900 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MT1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=pt}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l23 lab=t1}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l24 lab=vdd}
+T {stack of ten: about 20 nA} 60 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 400 0 0 {name=MT2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 370 0 1 {name=l25 lab=t1}
+C {devices/lab_pin.sym} 400 400 0 0 {name=l26 lab=pt}
+C {devices/lab_pin.sym} 440 430 0 1 {name=l27 lab=t2}
+C {devices/lab_pin.sym} 440 400 0 1 {name=l28 lab=vdd}
+T {stack of ten: about 20 nA} 480 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=MT3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 370 0 1 {name=l29 lab=t2}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l30 lab=pt}
+C {devices/lab_pin.sym} 860 430 0 1 {name=l31 lab=t3}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l32 lab=vdd}
+T {stack of ten: about 20 nA} 900 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MT4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l33 lab=t3}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l34 lab=pt}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l35 lab=t4}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=vdd}
+T {stack of ten: about 20 nA} 60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=MT5 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 570 0 1 {name=l37 lab=t4}
+C {devices/lab_pin.sym} 400 600 0 0 {name=l38 lab=pt}
+C {devices/lab_pin.sym} 440 630 0 1 {name=l39 lab=t5}
+C {devices/lab_pin.sym} 440 600 0 1 {name=l40 lab=vdd}
+T {stack of ten: about 20 nA} 480 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MT6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 570 0 1 {name=l41 lab=t5}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l42 lab=pt}
+C {devices/lab_pin.sym} 860 630 0 1 {name=l43 lab=t6}
+C {devices/lab_pin.sym} 860 600 0 1 {name=l44 lab=vdd}
+T {stack of ten: about 20 nA} 900 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MT7 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l45 lab=t6}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l46 lab=pt}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l47 lab=t7}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l48 lab=vdd}
+T {stack of ten: about 20 nA} 60 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=MT8 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 770 0 1 {name=l49 lab=t7}
+C {devices/lab_pin.sym} 400 800 0 0 {name=l50 lab=pt}
+C {devices/lab_pin.sym} 440 830 0 1 {name=l51 lab=t8}
+C {devices/lab_pin.sym} 440 800 0 1 {name=l52 lab=vdd}
+T {stack of ten: about 20 nA} 480 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=MT9 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 770 0 1 {name=l53 lab=t8}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l54 lab=pt}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l55 lab=t9}
+C {devices/lab_pin.sym} 860 800 0 1 {name=l56 lab=vdd}
+T {stack of ten: about 20 nA} 900 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MT10 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l57 lab=t9}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l58 lab=pt}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l59 lab=nt}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l60 lab=vdd}
+T {stack of ten: about 20 nA} 60 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=MTD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 970 0 1 {name=l61 lab=nt}
+C {devices/lab_pin.sym} 400 1000 0 0 {name=l62 lab=nt}
+C {devices/lab_pin.sym} 440 1030 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 440 1000 0 1 {name=l64 lab=vss}
+T {tail diode} 480 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=MTL l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 970 0 1 {name=l65 lab=tail}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l66 lab=nt}
+C {devices/lab_pin.sym} 860 1030 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 860 1000 0 1 {name=l68 lab=vss}
+T {tail, about 20 nA} 900 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l69 lab=a1}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l70 lab=vref}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l71 lab=tail}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l72 lab=vss}
+T {pair, weak inversion} 60 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1170 0 1 {name=l73 lab=a2}
+C {devices/lab_pin.sym} 400 1200 0 0 {name=l74 lab=s1}
+C {devices/lab_pin.sym} 440 1230 0 1 {name=l75 lab=tail}
+C {devices/lab_pin.sym} 440 1200 0 1 {name=l76 lab=vss}
+T {pair, weak inversion} 480 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=MA1 l=1u w=15u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1170 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l78 lab=a1}
+C {devices/lab_pin.sym} 860 1230 0 1 {name=l79 lab=a1}
+C {devices/lab_pin.sym} 860 1200 0 1 {name=l80 lab=vdd}
+T {30 small fingers: output is 1/30, pole above 100 kHz} 900 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MA2 l=1u w=15u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l82 lab=a2}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l83 lab=a2}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l84 lab=vdd}
+T {30 small fingers: output is 1/30, pole above 100 kHz} 60 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1400 0 0 {name=MO1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1370 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 400 1400 0 0 {name=l86 lab=a1}
+C {devices/lab_pin.sym} 440 1430 0 1 {name=l87 lab=nb}
+C {devices/lab_pin.sym} 440 1400 0 1 {name=l88 lab=vdd}
+T {one finger} 480 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1400 0 0 {name=MO2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1370 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l90 lab=a2}
+C {devices/lab_pin.sym} 860 1430 0 1 {name=l91 lab=ctl}
+C {devices/lab_pin.sym} 860 1400 0 1 {name=l92 lab=vdd}
+T {one finger, gm about 6 nS at 20 nA of tail} 900 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MOD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l93 lab=nb}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l94 lab=nb}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l96 lab=vss}
+T {flips the a1 side} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MON l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1570 0 1 {name=l97 lab=ctl}
+C {devices/lab_pin.sym} 400 1600 0 0 {name=l98 lab=nb}
+C {devices/lab_pin.sym} 440 1630 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 440 1600 0 1 {name=l100 lab=vss}
+T {flips the a1 side} 480 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 1600 0 0 {name=RZ w=0.5e-6 l=9600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 840 1570 0 0 {name=l101 lab=ctl}
+C {devices/lab_pin.sym} 840 1630 0 0 {name=l102 lab=zc}
+T {5 MOhm: zero at 2.9 kHz with CL} 900 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CL1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l103 lab=zc}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l104 lab=vss}
+T {half of CL, 11 pF} 60 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1800 0 0 {name=CL2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l105 lab=zc}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l106 lab=vss}
+T {half of CL, 11 pF} 480 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=MG l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1770 0 1 {name=l107 lab=sg}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l108 lab=ctl}
+C {devices/lab_pin.sym} 860 1830 0 1 {name=l109 lab=gd}
+C {devices/lab_pin.sym} 860 1800 0 1 {name=l110 lab=vdd}
+T {transconductor, weak inversion} 900 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RG w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1970 0 0 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 0 2030 0 0 {name=l112 lab=sg}
+T {60 kOhm: G about 13 uS, sink up to 6 uA at ss_hot} 60 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2000 0 0 {name=MNI l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1970 0 1 {name=l113 lab=gd}
+C {devices/lab_pin.sym} 400 2000 0 0 {name=l114 lab=iref}
+C {devices/lab_pin.sym} 440 2030 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 440 2000 0 1 {name=l116 lab=vss}
+T {2 uA offset: MG never below 2 uA} 480 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=MD l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1970 0 1 {name=l117 lab=gd}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l118 lab=gd}
+C {devices/lab_pin.sym} 860 2030 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 860 2000 0 1 {name=l120 lab=vss}
+T {sink mirror diode} 900 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RF w=0.5e-6 l=960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=l121 lab=gd}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=l122 lab=sf}
+T {500 kOhm sink gate filter} 60 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2200 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2170 0 0 {name=l123 lab=sf}
+C {devices/lab_pin.sym} 420 2230 0 0 {name=l124 lab=vss}
+T {1 pF: 300 kHz, above the loop} 480 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2200 0 0 {name=MS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 2170 0 1 {name=l125 lab=pz}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l126 lab=sf}
+C {devices/lab_pin.sym} 860 2230 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 860 2200 0 1 {name=l128 lab=vss}
+T {sink, 0.14 to 3.1 uA, weak inversion} 900 2180 0 0 0.2 0.2 {}
