@@ -1,9 +1,9 @@
 GERCAP shaper testbench
-.param npz_used=10 mode_used={mode} tpcode_used=3 idark_used=35n charge_used=50f
+.param npz_used=10 mode_used={mode} tpcode_used=3 idark_used=35n charge_used=20f
 .include $ROOT/benches/frontend_circuit.spice
 xinjector in 0 injector q={charge_used} t0=100n
 
-* 50 fC at N = 10, 25 and 40 in one run, each from its operating point
+* 20 fC at N = 10, 25 and 40 in one run, each from its operating point
 .control
 set num_threads=1
 save v(so) i(vdd) i(vddsh)

@@ -27,16 +27,16 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=s1}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
 T {load, 40 uA, long and wide: saturated 0.25 V below vdd} 900 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MB l=0.5u w=76u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MB l=0.5u w=68u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=sb}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=vbl}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 lab=x}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 lab=vdd}
-T {bleed, 152 uA into x keeps the output branch at 40 uA} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=RB w=10e-6 l=88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bleed, 136 uA into x keeps the output branch at 40 uA} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=RB w=10e-6 l=98.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l18 lab=sb}
-T {2.3 kOhm: bleed noise 12% of MI's} 480 180 0 0 0.2 0.2 {}
+T {2.6 kOhm, 34 times RBD: bleed noise near 12% of MI's} 480 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cs model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 0 {name=l19 lab=pz}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l20 lab=s1}

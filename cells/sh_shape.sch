@@ -31,28 +31,28 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=pd}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=pd}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
 T {PMOS diode, one 10 uA unit} 900 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPT l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPT l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=pd}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 lab=t}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 lab=vdd}
-T {tail, 40 uA} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 200 0 0 {name=MPL l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 30 uA} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 200 0 0 {name=MPL l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l18 lab=pd}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l19 lab=so}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l20 lab=vdd}
-T {output load, 40 uA: slews so at 25 V/us} 480 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=MPV l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output load, 30 uA: slews so at 20 V/us} 480 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=MPV l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l22 lab=pd}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l23 lab=rv}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l24 lab=vdd}
-T {5 uA into RV} 900 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RV w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.5 uA into RV} 900 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RV w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l25 lab=rv}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l26 lab=vss}
-T {62 kOhm: so rests near 0.40 V} 60 380 0 0 0.2 0.2 {}
+T {125 kOhm: so rests near 0.40 V} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=RVF w=0.5e-6 l=1900e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l27 lab=rv}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l28 lab=vp}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l31 lab=t}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l32 lab=vg}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l33 lab=d1}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l34 lab=vdd}
-T {input pair, 20 uA each in weak inversion} 60 580 0 0 0.2 0.2 {}
+T {input pair, 15 uA each in weak inversion} 60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=M2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 570 0 1 {name=l35 lab=t}
 C {devices/lab_pin.sym} 400 600 0 0 {name=l36 lab=vp}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 440 770 0 1 {name=l47 lab=so}
 C {devices/lab_pin.sym} 400 800 0 0 {name=l48 lab=n1}
 C {devices/lab_pin.sym} 440 830 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 440 800 0 1 {name=l50 lab=vss}
-T {output stage, 40 uA at M4's current density} 480 780 0 0 0.2 0.2 {}
+T {output stage, 30 uA at M4's current density} 480 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 800 0 0 {name=RZ w=1e-6 l=6.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 770 0 0 {name=l51 lab=n1}
 C {devices/lab_pin.sym} 840 830 0 0 {name=l52 lab=z}

@@ -242,6 +242,42 @@ def settle_time(t, v, tol, final_window):
     return float(t[index] + fraction * (t[index + 1] - t[index])), settled
 
 
+def refined_peak(t, v, peak):
+    # Fit a parabola through the peak sample and its neighbours.
+    if peak == 0 or peak == t.size - 1:
+        return float(t[peak]), float(v[peak])
+    times = t[peak - 1:peak + 2]
+    values = v[peak - 1:peak + 2]
+    a, b, c = np.polyfit(times - times[1], values, 2)
+    if a >= 0:
+        return float(t[peak]), float(v[peak])
+    offset = min(max(-b / (2 * a), times[0] - times[1]), times[2] - times[1])
+    return float(times[1] + offset), float(a * offset**2 + b * offset + c)
+
+
+def shaped_pulse(t, v, t0, after):
+    """Peak, peaking time, undershoot and late level of a shaped pulse."""
+    level, _amplitude, peak = positive_pulse(t, v, t0)
+    if t0 + after > t[-1]:
+        raise MeasureError(
+            f"record ends at {t[-1] * 1e9:.4g} ns, before the return point "
+            f"{(t0 + after) * 1e9:.4g} ns")
+    peak_time, top = refined_peak(t, v, peak)
+    amplitude = top - level
+    lowest = float(np.min(v[t > peak_time]))
+    return {"amplitude": amplitude, "peaking": peak_time - t0,
+            "undershoot": 100.0 * max(level - lowest, 0.0) / amplitude,
+            "late": 100.0 * abs(float(np.interp(t0 + after, t, v)) - level) / amplitude,
+            "baseline": level}
+
+
+def flatness(gains):
+    gains = np.asarray(gains, dtype=float)
+    if gains.size < 2 or np.any(gains <= 0):
+        raise MeasureError("flatness needs at least two positive gains")
+    return 100.0 * float((np.max(gains) - np.min(gains)) / np.mean(gains))
+
+
 def pulse_heights(t, v, starts):
     heights = []
     for index, t0 in enumerate(starts):
@@ -371,6 +407,57 @@ def command_inl(args):
     return lines
 
 
+def command_shape(args):
+    if args.charge <= 0:
+        raise MeasureError("injected charge must be positive")
+    units = [count for _path, count in args.pulse]
+    if len(set(units)) != len(units):
+        raise MeasureError("each unit count may be given once")
+    if args.reference not in units:
+        raise MeasureError(f"reference N = {args.reference} is not among the pulses")
+
+    results = {}
+    for path, count in args.pulse:
+        t, v = load_single(path)
+        result = shaped_pulse(t, v, args.t0, args.after)
+        print(f"{path}: N = {count}, peak {result['amplitude'] * 1e3:.4g} mV at "
+              f"{result['peaking'] * 1e9:.4g} ns, baseline {result['baseline']:.6g} V",
+              file=sys.stderr)
+        results[count] = result
+
+    # gain per unit of N Q at each N
+    gains = [results[count]["amplitude"] / (count * args.charge) for count in units]
+    reference = results[args.reference]
+    lines = [report("peaking_ns", reference["peaking"] * 1e9),
+             report("gain_mv_fc", reference["amplitude"] / args.charge * 1e-12),
+             report("unit_gain_mv_fc", float(np.mean(gains)) * 1e-12),
+             report("flatness_pct", flatness(gains)),
+             report("undershoot_pct", max(r["undershoot"] for r in results.values())),
+             report("return_pct", max(r["late"] for r in results.values()))]
+    for count in units:
+        lines.append(report(f"peak_n{count}_mv", results[count]["amplitude"] * 1e3))
+    return lines
+
+
+def command_inl_runs(args):
+    charges = [charge for _path, charge in args.pulse]
+    if any(charge <= 0 for charge in charges):
+        raise MeasureError("every charge must be positive")
+    labels = [charge_label(charge) for charge in charges]
+    if len(set(labels)) != len(labels):
+        raise MeasureError("charges repeat, so the height names would clash")
+    heights = []
+    for path, charge in args.pulse:
+        t, v = load_single(path)
+        _level, amplitude, _peak = positive_pulse(t, v, args.t0)
+        heights.append(amplitude)
+    result = inl(charges, heights, args.full_scale, args.full_scale)
+    lines = [report("inl_pct", result["inl"])]
+    for label, height in zip(labels, heights):
+        lines.append(report(f"height_{label}fc_mv", height * 1e3))
+    return lines
+
+
 def quantity(text):
     try:
         return parse_quantity(text)
@@ -428,6 +515,22 @@ def build_parser():
     linearity.add_argument("--full-scale", type=quantity, default=DEFAULT_FULL_SCALE)
     linearity.add_argument("--stretch", type=quantity, default=DEFAULT_STRETCH)
     linearity.set_defaults(handler=command_inl)
+
+    shape = commands.add_parser("shape", help="shaped pulses at several N")
+    shape.add_argument("--pulse", type=pulse_file, action="append", required=True,
+                       help="FILE:N, a record of so for N units")
+    shape.add_argument("--t0", type=quantity, required=True)
+    shape.add_argument("--charge", type=quantity, required=True)
+    shape.add_argument("--reference", type=unit_count, default=25)
+    shape.add_argument("--after", type=quantity, default=250e-9)
+    shape.set_defaults(handler=command_shape)
+
+    runs = commands.add_parser("inl-runs", help="integral nonlinearity, one pulse a record")
+    runs.add_argument("--pulse", type=charge_file, action="append", required=True,
+                      help="FILE:CHARGE, a record of one pulse")
+    runs.add_argument("--t0", type=quantity, required=True)
+    runs.add_argument("--full-scale", type=quantity, required=True)
+    runs.set_defaults(handler=command_inl_runs)
     return parser
 
 
@@ -440,6 +543,20 @@ def unit_count(text):
     if not value.is_integer():
         raise argparse.ArgumentTypeError(f"not a whole unit count: {text!r}")
     return int(value)
+
+
+def pulse_file(text):
+    path, separator, count = text.rpartition(":")
+    if not separator or not path:
+        raise argparse.ArgumentTypeError(f"expected FILE:N, got {text!r}")
+    return path, unit_count(count)
+
+
+def charge_file(text):
+    path, separator, charge = text.rpartition(":")
+    if not separator or not path:
+        raise argparse.ArgumentTypeError(f"expected FILE:CHARGE, got {text!r}")
+    return path, quantity(charge)
 
 
 def main(argv=None):
