@@ -125,87 +125,211 @@ C {devices/lab_pin.sym} 400 1200 0 0 {name=l74 lab=s1}
 C {devices/lab_pin.sym} 440 1230 0 1 {name=l75 lab=tail}
 C {devices/lab_pin.sym} 440 1200 0 1 {name=l76 lab=vss}
 T {pair, weak inversion} 480 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=MA1 l=1u w=15u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=MA1 l=4u w=4.5u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 1170 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l78 lab=a1}
 C {devices/lab_pin.sym} 860 1230 0 1 {name=l79 lab=a1}
 C {devices/lab_pin.sym} 860 1200 0 1 {name=l80 lab=vdd}
-T {30 small fingers: output is 1/30, pole above 100 kHz} 900 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MA2 l=1u w=15u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {30 narrow long fingers: output is 1/30, leakage 3% of it at ff_hot} 900 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MA2 l=4u w=4.5u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l82 lab=a2}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l83 lab=a2}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l84 lab=vdd}
-T {30 small fingers: output is 1/30, pole above 100 kHz} 60 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1400 0 0 {name=MO1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {30 narrow long fingers: output is 1/30, leakage 3% of it at ff_hot} 60 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1400 0 0 {name=MO1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 1370 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 400 1400 0 0 {name=l86 lab=a1}
 C {devices/lab_pin.sym} 440 1430 0 1 {name=l87 lab=nb}
 C {devices/lab_pin.sym} 440 1400 0 1 {name=l88 lab=vdd}
 T {one finger} 480 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1400 0 0 {name=MO2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1400 0 0 {name=MO2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 1370 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l90 lab=a2}
 C {devices/lab_pin.sym} 860 1430 0 1 {name=l91 lab=ctl}
 C {devices/lab_pin.sym} 860 1400 0 1 {name=l92 lab=vdd}
 T {one finger, gm about 6 nS at 20 nA of tail} 900 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MOD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MOD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l93 lab=nb}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l94 lab=nb}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l95 lab=d1}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l96 lab=vss}
-T {flips the a1 side} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MON l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 1570 0 1 {name=l97 lab=ctl}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MOD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1570 0 1 {name=l97 lab=d1}
 C {devices/lab_pin.sym} 400 1600 0 0 {name=l98 lab=nb}
-C {devices/lab_pin.sym} 440 1630 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 440 1630 0 1 {name=l99 lab=d2}
 C {devices/lab_pin.sym} 440 1600 0 1 {name=l100 lab=vss}
-T {flips the a1 side} 480 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1600 0 0 {name=RZ w=0.5e-6 l=9600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 840 1570 0 0 {name=l101 lab=ctl}
-C {devices/lab_pin.sym} 840 1630 0 0 {name=l102 lab=zc}
-T {5 MOhm: zero at 2.9 kHz with CL} 900 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CL1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l103 lab=zc}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l104 lab=vss}
-T {half of CL, 11 pF} 60 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1800 0 0 {name=CL2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1770 0 0 {name=l105 lab=zc}
-C {devices/lab_pin.sym} 420 1830 0 0 {name=l106 lab=vss}
-T {half of CL, 11 pF} 480 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=MG l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 1770 0 1 {name=l107 lab=sg}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l108 lab=ctl}
-C {devices/lab_pin.sym} 860 1830 0 1 {name=l109 lab=gd}
-C {devices/lab_pin.sym} 860 1800 0 1 {name=l110 lab=vdd}
-T {transconductor, weak inversion} 900 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RG w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 1970 0 0 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 0 2030 0 0 {name=l112 lab=sg}
-T {60 kOhm: G about 13 uS, sink up to 6 uA at ss_hot} 60 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2000 0 0 {name=MNI l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 1970 0 1 {name=l113 lab=gd}
-C {devices/lab_pin.sym} 400 2000 0 0 {name=l114 lab=iref}
-C {devices/lab_pin.sym} 440 2030 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 440 2000 0 1 {name=l116 lab=vss}
-T {2 uA offset: MG never below 2 uA} 480 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=MD l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 1970 0 1 {name=l117 lab=gd}
-C {devices/lab_pin.sym} 820 2000 0 0 {name=l118 lab=gd}
-C {devices/lab_pin.sym} 860 2030 0 1 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 860 2000 0 1 {name=l120 lab=vss}
-T {sink mirror diode} 900 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RF w=0.5e-6 l=960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 2170 0 0 {name=l121 lab=gd}
-C {devices/lab_pin.sym} 0 2230 0 0 {name=l122 lab=sf}
-T {500 kOhm sink gate filter} 60 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2200 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2170 0 0 {name=l123 lab=sf}
-C {devices/lab_pin.sym} 420 2230 0 0 {name=l124 lab=vss}
-T {1 pF: 300 kHz, above the loop} 480 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2200 0 0 {name=MS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 2170 0 1 {name=l125 lab=pz}
-C {devices/lab_pin.sym} 820 2200 0 0 {name=l126 lab=sf}
-C {devices/lab_pin.sym} 860 2230 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 860 2200 0 1 {name=l128 lab=vss}
-T {sink, 0.14 to 3.1 uA, weak inversion} 900 2180 0 0 0.2 0.2 {}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 480 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MOD3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1570 0 1 {name=l101 lab=d2}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l102 lab=nb}
+C {devices/lab_pin.sym} 860 1630 0 1 {name=l103 lab=d3}
+C {devices/lab_pin.sym} 860 1600 0 1 {name=l104 lab=vss}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 900 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MOD4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l105 lab=d3}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l106 lab=nb}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l107 lab=d4}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l108 lab=vss}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 60 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1800 0 0 {name=MOD5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1770 0 1 {name=l109 lab=d4}
+C {devices/lab_pin.sym} 400 1800 0 0 {name=l110 lab=nb}
+C {devices/lab_pin.sym} 440 1830 0 1 {name=l111 lab=d5}
+C {devices/lab_pin.sym} 440 1800 0 1 {name=l112 lab=vss}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 480 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1800 0 0 {name=MOD6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1770 0 1 {name=l113 lab=d5}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l114 lab=nb}
+C {devices/lab_pin.sym} 860 1830 0 1 {name=l115 lab=d6}
+C {devices/lab_pin.sym} 860 1800 0 1 {name=l116 lab=vss}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 900 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MOD7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l117 lab=d6}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l118 lab=nb}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l119 lab=d7}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l120 lab=vss}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 60 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2000 0 0 {name=MOD8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1970 0 1 {name=l121 lab=d7}
+C {devices/lab_pin.sym} 400 2000 0 0 {name=l122 lab=nb}
+C {devices/lab_pin.sym} 440 2030 0 1 {name=l123 lab=d8}
+C {devices/lab_pin.sym} 440 2000 0 1 {name=l124 lab=vss}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 480 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=MOD9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1970 0 1 {name=l125 lab=d8}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l126 lab=nb}
+C {devices/lab_pin.sym} 860 2030 0 1 {name=l127 lab=d9}
+C {devices/lab_pin.sym} 860 2000 0 1 {name=l128 lab=vss}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 900 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MOD10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l129 lab=d9}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l130 lab=nb}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l132 lab=vss}
+T {stack of ten at L 0.13: 0.02 nA off-current at ff_hot, where one 0.5/1 device leaks 4 nA} 60 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2200 0 0 {name=MON1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 2170 0 1 {name=l133 lab=ctl}
+C {devices/lab_pin.sym} 400 2200 0 0 {name=l134 lab=nb}
+C {devices/lab_pin.sym} 440 2230 0 1 {name=l135 lab=o1}
+C {devices/lab_pin.sym} 440 2200 0 1 {name=l136 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 480 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2200 0 0 {name=MON2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 2170 0 1 {name=l137 lab=o1}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l138 lab=nb}
+C {devices/lab_pin.sym} 860 2230 0 1 {name=l139 lab=o2}
+C {devices/lab_pin.sym} 860 2200 0 1 {name=l140 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 900 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MON3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l141 lab=o2}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l142 lab=nb}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l143 lab=o3}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l144 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 60 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MON4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 2370 0 1 {name=l145 lab=o3}
+C {devices/lab_pin.sym} 400 2400 0 0 {name=l146 lab=nb}
+C {devices/lab_pin.sym} 440 2430 0 1 {name=l147 lab=o4}
+C {devices/lab_pin.sym} 440 2400 0 1 {name=l148 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 480 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2400 0 0 {name=MON5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 2370 0 1 {name=l149 lab=o4}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l150 lab=nb}
+C {devices/lab_pin.sym} 860 2430 0 1 {name=l151 lab=o5}
+C {devices/lab_pin.sym} 860 2400 0 1 {name=l152 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 900 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MON6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l153 lab=o5}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l154 lab=nb}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l155 lab=o6}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l156 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 60 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MON7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 2570 0 1 {name=l157 lab=o6}
+C {devices/lab_pin.sym} 400 2600 0 0 {name=l158 lab=nb}
+C {devices/lab_pin.sym} 440 2630 0 1 {name=l159 lab=o7}
+C {devices/lab_pin.sym} 440 2600 0 1 {name=l160 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 480 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2600 0 0 {name=MON8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 2570 0 1 {name=l161 lab=o7}
+C {devices/lab_pin.sym} 820 2600 0 0 {name=l162 lab=nb}
+C {devices/lab_pin.sym} 860 2630 0 1 {name=l163 lab=o8}
+C {devices/lab_pin.sym} 860 2600 0 1 {name=l164 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 900 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MON9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l165 lab=o8}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l166 lab=nb}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l167 lab=o9}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l168 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 60 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2800 0 0 {name=MON10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 2770 0 1 {name=l169 lab=o9}
+C {devices/lab_pin.sym} 400 2800 0 0 {name=l170 lab=nb}
+C {devices/lab_pin.sym} 440 2830 0 1 {name=l171 lab=vss}
+C {devices/lab_pin.sym} 440 2800 0 1 {name=l172 lab=vss}
+T {flips the a1 side, stack of ten like MOD} 480 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2800 0 0 {name=RZ w=0.5e-6 l=9600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 840 2770 0 0 {name=l173 lab=ctl}
+C {devices/lab_pin.sym} 840 2830 0 0 {name=l174 lab=zc}
+T {5 MOhm: zero at 1.9 kHz with CL} 900 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=CL1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2970 0 0 {name=l175 lab=zc}
+C {devices/lab_pin.sym} 0 3030 0 0 {name=l176 lab=vss}
+T {a third of CL, 16.5 pF} 60 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3000 0 0 {name=CL2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2970 0 0 {name=l177 lab=zc}
+C {devices/lab_pin.sym} 420 3030 0 0 {name=l178 lab=vss}
+T {a third of CL, 16.5 pF} 480 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 3000 0 0 {name=CL3 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2970 0 0 {name=l179 lab=zc}
+C {devices/lab_pin.sym} 840 3030 0 0 {name=l180 lab=vss}
+T {a third of CL, 16.5 pF} 900 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MG l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l181 lab=sg}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l182 lab=ctl}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l183 lab=h}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l184 lab=vdd}
+T {transconductor, wide for weak inversion up to 5 uA} 60 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 3200 0 0 {name=RG w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 420 3170 0 0 {name=l185 lab=vdd}
+C {devices/lab_pin.sym} 420 3230 0 0 {name=l186 lab=sg}
+T {60 kOhm: G about 13 uS, sink up to 6 uA at ss_hot} 480 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3200 0 0 {name=MNI1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 3170 0 1 {name=l187 lab=h}
+C {devices/lab_pin.sym} 820 3200 0 0 {name=l188 lab=iref}
+C {devices/lab_pin.sym} 860 3230 0 1 {name=l189 lab=hi}
+C {devices/lab_pin.sym} 860 3200 0 1 {name=l190 lab=vss}
+T {2 uA offset: MG never below 2 uA} 900 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MNI2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l191 lab=hi}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l192 lab=iref}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=l194 lab=vss}
+T {stacked for a high output resistance} 60 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3400 0 0 {name=MK l=2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 3370 0 1 {name=l195 lab=h}
+C {devices/lab_pin.sym} 400 3400 0 0 {name=l196 lab=vss}
+C {devices/lab_pin.sym} 440 3430 0 1 {name=l197 lab=gd}
+C {devices/lab_pin.sym} 440 3400 0 1 {name=l198 lab=h}
+T {common gate, n-well on h: holds MNI 0.15 V or more above gd} 480 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3400 0 0 {name=MD l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 3370 0 1 {name=l199 lab=gd}
+C {devices/lab_pin.sym} 820 3400 0 0 {name=l200 lab=gd}
+C {devices/lab_pin.sym} 860 3430 0 1 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 860 3400 0 1 {name=l202 lab=vss}
+T {sink mirror diode} 900 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3600 0 0 {name=RF w=0.5e-6 l=960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 3570 0 0 {name=l203 lab=gd}
+C {devices/lab_pin.sym} 0 3630 0 0 {name=l204 lab=sf}
+T {500 kOhm sink gate filter} 60 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3600 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3570 0 0 {name=l205 lab=sf}
+C {devices/lab_pin.sym} 420 3630 0 0 {name=l206 lab=vss}
+T {1 pF: 300 kHz, above the loop} 480 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3600 0 0 {name=MS l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 3570 0 1 {name=l207 lab=pz}
+C {devices/lab_pin.sym} 820 3600 0 0 {name=l208 lab=sf}
+C {devices/lab_pin.sym} 860 3630 0 1 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 860 3600 0 1 {name=l210 lab=vss}
+T {sink, 0.14 to 3.1 uA, weak inversion} 900 3580 0 0 0.2 0.2 {}
