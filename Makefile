@@ -7,7 +7,8 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := csa_core csa_bias mf_unit pz_switch dark_servo sh_bias sh_int sh_baseline sh_shape
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/csa_core_open.spice
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/csa_core_open.spice \
+  build/xschem/sh_int_open.spice build/xschem/sh_shape_open.spice
 LAYOUTS := build/layout/csa_core.gds build/layout/mf_unit.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -35,6 +36,21 @@ build/xschem/csa_core_open.spice: build/xschem/csa_core.spice
 	sed -e 's/^\.subckt csa_core \(.*\)$$/.subckt csa_core_open \1 feedback/' \
 	  -e '/^X\(Mf\|Cf\) /s/ out\b/ feedback/g' $< > $@
 	@test $$(grep -c ' feedback' $@) -eq 3
+
+# open the shaper's loops for the loop bench
+# sh_int_open hangs Cs on a port of its own instead of s1, and sh_shape_open
+# gives the opamp's output devices and Miller capacitor their own port, so
+# the bench can inject between driver and load.
+build/xschem/sh_int_open.spice: build/xschem/sh_int.spice
+	sed -e 's/^\.subckt sh_int \(.*\)$$/.subckt sh_int_open \1 feedback/' \
+	  -e '/^XCs /s/ s1 / feedback /' $< > $@
+	@test $$(grep -c ' feedback' $@) -eq 2
+
+build/xschem/sh_shape_open.spice: build/xschem/sh_shape.spice
+	sed -e 's/^\.subckt sh_shape \(.*\)$$/.subckt sh_shape_open \1 drive/' \
+	  -e '/^X\(MO\|MPL\) /s/^\(X[A-Z]* \)so /\1drive /' \
+	  -e '/^XCC /s/ so / drive /' $< > $@
+	@test $$(grep -c ' drive' $@) -eq 4
 
 # netlist the channel testbench for a run outside signoff
 # The kit's .spiceinit goes beside the deck, because ngspice alone reads it there.

@@ -91,14 +91,14 @@ C {devices/lab_pin.sym} 400 800 0 0 {name=l48 lab=n1}
 C {devices/lab_pin.sym} 440 830 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 440 800 0 1 {name=l50 lab=vss}
 T {output stage, 30 uA at M4's current density} 480 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 800 0 0 {name=RZ w=1e-6 l=6.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 800 0 0 {name=RZ w=1e-6 l=26.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 770 0 0 {name=l51 lab=n1}
 C {devices/lab_pin.sym} 840 830 0 0 {name=l52 lab=z}
-T {1.8 kOhm: nulls the Miller zero} 900 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {7 kOhm: puts the Miller zero in the left half-plane near the crossover} 900 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC model=cap_cmim w=25.6e-6 l=25.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l53 lab=z}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l54 lab=so}
-T {0.5 pF: loop crossover near 40 MHz in PET} 60 980 0 0 0.2 0.2 {}
+T {1 pF: 60 deg in PET, where the feedback factor is highest} 60 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 1000 0 0 {name=RP1 w=1e-6 l=24.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l55 lab=s1}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l56 lab=b1}
