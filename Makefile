@@ -49,8 +49,8 @@ build/xschem/sh_int_open.spice: build/xschem/sh_int.spice
 build/xschem/sh_shape_open.spice: build/xschem/sh_shape.spice
 	sed -e 's/^\.subckt sh_shape \(.*\)$$/.subckt sh_shape_open \1 drive/' \
 	  -e '/^X\(MO\|MPL\) /s/^\(X[A-Z]* \)so /\1drive /' \
-	  -e '/^XCC /s/ so / drive /' $< > $@
-	@test $$(grep -c ' drive' $@) -eq 4
+	  -e '/^XCC2\? /s/ so / drive /' $< > $@
+	@test $$(grep -c ' drive' $@) -eq 5
 
 # netlist the channel testbench for a run outside signoff
 # The kit's .spiceinit goes beside the deck, because ngspice alone reads it there.

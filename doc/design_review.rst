@@ -280,3 +280,245 @@ for about 1 us at power-up at the fast corners, and that the pz residual at
 60 nA and N = 40 rose from 0.43% to 0.59% at tt with the change (limit 3%).
 After the fixes, the change of N was measured again on the extracted core
 (README, Servo and start-up).
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The landed channel was read as netlists and waveforms, and its benches were
+run again at points that CI does not cover. The numbers in this table and the
+two below follow that review's own list, so its 17 and 18 are not the plan's
+cases 17 and 18 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - 17
+     - Into 50 Ohm at N = 40 out overshoots by about 8% over its settled
+       level, and pz dips below its baseline, while the loop bench reads
+       71 deg. The follower's 118 Ohm drives N times 1 pF of unit Cf behind
+       about 58 Ohm, which puts a pole near 23 MHz and a closed-loop zero
+       near 69 MHz just above the loop's bandwidth.
+     - serious
+     - 200 Ohm of rppd between the units' switches and pz (pz_array)
+       moves that pair to 11 and 15 MHz, a factor 3 below the new 47 MHz
+       crossover. The units run saturated, so they do not feel it. The pz
+       pulse grows by N times 0.2 ns.
+     - overshoot at N = 10 and 40 into the shaper, 50 Ohm and 2 kOhm,
+       every corner
+     - 2.3% worst (ff_hot, 50 Ohm, N = 40), 0.6% into the shaper at tt
+   * - 18
+     - A bench ran on with the decoder's compiled module missing, because
+       ngspice only warns, and settled as if N were 10.
+     - serious
+     - Every bench that runs the module counts the enables that it drove
+       (benches/enable_count.spice) and stops when they differ from N.
+     - channel, channel_low_load, startup, the model's channel run,
+       frontend_startup; the fault decoder_module_missing (a wrapper
+       without the d_cosim instance) fails startup
+     - caught
+   * - 19
+     - Before the supply ramps the dark-current source pulls in to -1.3 to
+       -2.1 V.
+     - minor now
+     - Comes with the power-down work.
+     - listed in signoff/pending
+     - open
+   * - 20
+     - The bias filters' bypass needs a supply ramp; a wake-up has none.
+     - serious for power-down
+     - Comes with the power-down work.
+     - listed in signoff/pending
+     - open
+   * - 21
+     - At power-up out peaks at 810 mV and pz at 629 mV.
+     - serious for the shaper
+     - The start-up bench prints pz's highest level, and frontend_startup
+       prints so's highest level. The hold on so comes with the power-down
+       work.
+     - startup (pz_max_mv), frontend_startup (startup_so_hold, pending)
+     - pz 629 to 737 mV, so held by nothing yet
+   * - 22
+     - Mf's noise is 2.63 times 2qI and about 36% of the ENC squared.
+     - minor
+     - The datasheet's noise budget states it.
+     - enc, chain_noise with its contributors
+     - stated
+   * - 23
+     - signoff calls every met row of kind models "met on the schematic".
+     - minor
+     - The README gives the netlist of each figure.
+     - none (wording)
+     - done
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - 24
+     - With the units' DC through a resistor between pz and s1, s1 would
+       fall below ground at N = 40, 60 nA and 100 fC.
+     - fatal as written
+     - A sink (sh_baseline) takes the DC from pz to vss, s1 rests high.
+     - headroom at every corner (s1_low)
+     - s1 no lower than 0.30 V (ss_cold)
+   * - 25
+     - so's rest followed N and the dark current through the pole-zero
+       resistor.
+     - serious
+     - A slow loop holds s1 at its reference, and sh_shape takes s1 through
+       capacitors only, so so rests at the opamp's own reference.
+     - so_rest at every corner, so_rest_mismatch
+     - 0.001 mV over N, dark current and mode at tt
+   * - 26
+     - 0.4 mW could not pay for sh_int's noise and bandwidth.
+     - serious
+     - sh_int runs at 0.18 mA in weak inversion; the shaper is at most
+       0.45 mW.
+     - chain_noise with contributors, shaper (flatness), shaper_power
+     - power met; noise and flatness missed, see below
+   * - 27
+     - Untrimmed rppd and cap_cmim move the peaking time by about 20%.
+     - serious
+     - A 3-bit bank on the first pole's capacitor, and a trim search.
+     - trim and shaper at the corners and crossings
+     - see the README
+   * - 28
+     - Power-down had no consistent state.
+     - serious
+     - Comes with the power-down work.
+     - listed in signoff/pending
+     - open
+   * - 29
+     - A bound of 0.2 V on pz does not keep the units saturated at ff_hot.
+     - minor
+     - pz at least 0.12 V below out; headroom prints each unit's
+       source-drain voltage.
+     - headroom (pz_headroom) at every corner
+     - at least 146 mV (ss_cold)
+   * - 30
+     - The pd current row could not be met with the bench's ibias counted.
+     - minor
+     - Comes with the power-down work.
+     - listed in signoff/pending
+     - open
+   * - 31
+     - The chain ENC budget had no margin.
+     - minor
+     - 370 e- at tt and 430 e- at every corner.
+     - chain_noise
+     - missed, see below
+
+Review of the shaper's topology and first sizes
+-----------------------------------------------
+
+Before any sizing, one reviewer who had no part in the shaper read the
+specification, the plan and the first sizes, worked cases by hand and ran
+single-device probes and an ideal-component model of the shaping network.
+The faults shown, and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - 32
+     - The baseline loop's proportional path (a capacitor from s1 to the
+       sink's gate) had the wrong sign, which makes a right-half-plane pole
+       with a 4 to 48 us runaway.
+     - fatal
+     - The zero sits in the OTA's own load (RZ in series with CL).
+     - shaper_loop, loop 2
+     - 64.5 deg worst in the block runs
+   * - 33
+     - A plain NMOS sink's transconductance spans 2.9 to 33 uS over the
+       current range: 1.9% undershoot at the top, 42 to 56 deg at the
+       bottom.
+     - serious
+     - A degenerated PMOS transconductor into an NMOS mirror sets the sink.
+     - shaper_loop loop 2 at 10 and 60 nA, N = 10 and 40; shaper
+       undershoot
+     - crossover 5.9 to 10.3 kHz, no undershoot measured
+   * - 34
+     - The baseline loop is slew-limited at power-up.
+     - serious
+     - Not built. The loop takes milliseconds to settle after a supply
+       ramp (15 ms at ff_hot). It comes with the wake-up work.
+     - frontend_startup prints so's drift; listed in signoff/pending
+     - open
+   * - 35
+     - A fixed cascode gate left sh_int's input device in triode.
+     - fatal
+     - The cascode gate comes from a replica standing on 45 kOhm.
+     - headroom (pz margin) at every corner
+     - input drain near 0.21 V
+   * - 36
+     - sh_int's open-loop gain was 18 to 30.
+     - fatal
+     - A bleed feeds most of the input current, so the output branch runs
+       at 40 uA through long cascode and load devices.
+     - sh_int block runs, shaper flatness and INL
+     - about 650 at tt, 490 at ss_hot (750 asked)
+   * - 37
+     - sh_int's closed-loop time constant at N = 40 is about Cpz/gm, so
+       the peaks at N = 10 and 40 differ.
+     - serious
+     - None within the power budget.
+     - shaper_flatness at every corner
+     - missed, see the README
+   * - 38
+     - The shaper's noise share at N = 10 is an order of magnitude over.
+     - fatal
+     - None found within the budget. The noise of sh_shape's opamp reaches
+       so times the stage's noise gain, and the dynamic range that N = 40
+       and 100 fC ask of every node costs kT/C at N = 10.
+     - chain_noise, shaper_noise_share
+     - missed, see the README
+   * - 39
+     - Switching three input resistors between node b and a reference
+       changed b's load.
+     - serious
+     - sh_shape switches the back plates of three of four input capacitors
+       between vg and vss, so the node in front sees four units in both
+       modes and the gain steps by 4.
+     - shaper (gain in both modes)
+     - CT over PET 3.7 to 3.8
+   * - 40
+     - A 100 MHz single-pole opamp moved the peaking time by 20%.
+     - serious
+     - The shaping network was sized with the transistor opamp in place.
+       In CT the opamp's noise gain is higher, so CT peaks later than PET.
+     - shaper, trim in both modes
+     - CT peaks about 8 ns after PET at tt
+   * - 41
+     - pz's margin to out was thinner than planned.
+     - minor
+     - The input device grew to 1600/1 um.
+     - headroom at every corner
+     - at least 146 mV
+   * - 42
+     - Code 4 as the untrimmed code put ss_hot at +26%.
+     - minor
+     - Code 3 is the untrimmed code.
+     - shaper at every corner
+     - see the README

@@ -33,6 +33,8 @@ BENCHES = [
     ("startup", "csa_bias and dark_servo"),
     ("residual", "pz_array"),
     ("channel", "pz_decoder, pz_switch and the whole channel"),
+    ("shaper", "gercap_shaper at trim code 3"),
+    ("trim", "the trim banks of sh_shape"),
 ]
 
 ROW = re.compile(

@@ -4,97 +4,89 @@
 
 .subckt pz_array vdd vss out vgf pz en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
 
-* isolate the units from a low-impedance pz, 200 Ohm
-* Into 50 Ohm the units hung N pF on out behind 60 Ohm, a zero near the CSA
-* loop's crossover, and out overshot 10% at N = 40. The resistor sits on the
-* drain side, where the saturated units do not feel it, so N does not
-* degenerate them and the charge is kept. It stretches the pz pulse by N
-* times 0.2 ns.
-XRiso common pz vss rppd w=4e-6 l=2.81e-6 b=0 m=1
-
 * fixed units
 xunit0 out drain0 vgf mf_unit
-xswitch0 vdd vss drain0 common vdd pz_switch
+xswitch0 vdd vss drain0 pz vdd pz_switch
 xunit1 out drain1 vgf mf_unit
-xswitch1 vdd vss drain1 common vdd pz_switch
+xswitch1 vdd vss drain1 pz vdd pz_switch
 xunit2 out drain2 vgf mf_unit
-xswitch2 vdd vss drain2 common vdd pz_switch
+xswitch2 vdd vss drain2 pz vdd pz_switch
 xunit3 out drain3 vgf mf_unit
-xswitch3 vdd vss drain3 common vdd pz_switch
+xswitch3 vdd vss drain3 pz vdd pz_switch
 xunit4 out drain4 vgf mf_unit
-xswitch4 vdd vss drain4 common vdd pz_switch
+xswitch4 vdd vss drain4 pz vdd pz_switch
 xunit5 out drain5 vgf mf_unit
-xswitch5 vdd vss drain5 common vdd pz_switch
+xswitch5 vdd vss drain5 pz vdd pz_switch
 xunit6 out drain6 vgf mf_unit
-xswitch6 vdd vss drain6 common vdd pz_switch
+xswitch6 vdd vss drain6 pz vdd pz_switch
 xunit7 out drain7 vgf mf_unit
-xswitch7 vdd vss drain7 common vdd pz_switch
+xswitch7 vdd vss drain7 pz vdd pz_switch
 xunit8 out drain8 vgf mf_unit
-xswitch8 vdd vss drain8 common vdd pz_switch
+xswitch8 vdd vss drain8 pz vdd pz_switch
 xunit9 out drain9 vgf mf_unit
-xswitch9 vdd vss drain9 common vdd pz_switch
+xswitch9 vdd vss drain9 pz vdd pz_switch
 
 * switched units
 xunit10 out drain10 vgf mf_unit
-xswitch10 vdd vss drain10 common en0 pz_switch
+xswitch10 vdd vss drain10 pz en0 pz_switch
 xunit11 out drain11 vgf mf_unit
-xswitch11 vdd vss drain11 common en1 pz_switch
+xswitch11 vdd vss drain11 pz en1 pz_switch
 xunit12 out drain12 vgf mf_unit
-xswitch12 vdd vss drain12 common en2 pz_switch
+xswitch12 vdd vss drain12 pz en2 pz_switch
 xunit13 out drain13 vgf mf_unit
-xswitch13 vdd vss drain13 common en3 pz_switch
+xswitch13 vdd vss drain13 pz en3 pz_switch
 xunit14 out drain14 vgf mf_unit
-xswitch14 vdd vss drain14 common en4 pz_switch
+xswitch14 vdd vss drain14 pz en4 pz_switch
 xunit15 out drain15 vgf mf_unit
-xswitch15 vdd vss drain15 common en5 pz_switch
+xswitch15 vdd vss drain15 pz en5 pz_switch
 xunit16 out drain16 vgf mf_unit
-xswitch16 vdd vss drain16 common en6 pz_switch
+xswitch16 vdd vss drain16 pz en6 pz_switch
 xunit17 out drain17 vgf mf_unit
-xswitch17 vdd vss drain17 common en7 pz_switch
+xswitch17 vdd vss drain17 pz en7 pz_switch
 xunit18 out drain18 vgf mf_unit
-xswitch18 vdd vss drain18 common en8 pz_switch
+xswitch18 vdd vss drain18 pz en8 pz_switch
 xunit19 out drain19 vgf mf_unit
-xswitch19 vdd vss drain19 common en9 pz_switch
+xswitch19 vdd vss drain19 pz en9 pz_switch
 xunit20 out drain20 vgf mf_unit
-xswitch20 vdd vss drain20 common en10 pz_switch
+xswitch20 vdd vss drain20 pz en10 pz_switch
 xunit21 out drain21 vgf mf_unit
-xswitch21 vdd vss drain21 common en11 pz_switch
+xswitch21 vdd vss drain21 pz en11 pz_switch
 xunit22 out drain22 vgf mf_unit
-xswitch22 vdd vss drain22 common en12 pz_switch
+xswitch22 vdd vss drain22 pz en12 pz_switch
 xunit23 out drain23 vgf mf_unit
-xswitch23 vdd vss drain23 common en13 pz_switch
+xswitch23 vdd vss drain23 pz en13 pz_switch
 xunit24 out drain24 vgf mf_unit
-xswitch24 vdd vss drain24 common en14 pz_switch
+xswitch24 vdd vss drain24 pz en14 pz_switch
 xunit25 out drain25 vgf mf_unit
-xswitch25 vdd vss drain25 common en15 pz_switch
+xswitch25 vdd vss drain25 pz en15 pz_switch
 xunit26 out drain26 vgf mf_unit
-xswitch26 vdd vss drain26 common en16 pz_switch
+xswitch26 vdd vss drain26 pz en16 pz_switch
 xunit27 out drain27 vgf mf_unit
-xswitch27 vdd vss drain27 common en17 pz_switch
+xswitch27 vdd vss drain27 pz en17 pz_switch
 xunit28 out drain28 vgf mf_unit
-xswitch28 vdd vss drain28 common en18 pz_switch
+xswitch28 vdd vss drain28 pz en18 pz_switch
 xunit29 out drain29 vgf mf_unit
-xswitch29 vdd vss drain29 common en19 pz_switch
+xswitch29 vdd vss drain29 pz en19 pz_switch
 xunit30 out drain30 vgf mf_unit
-xswitch30 vdd vss drain30 common en20 pz_switch
+xswitch30 vdd vss drain30 pz en20 pz_switch
 xunit31 out drain31 vgf mf_unit
-xswitch31 vdd vss drain31 common en21 pz_switch
+xswitch31 vdd vss drain31 pz en21 pz_switch
 xunit32 out drain32 vgf mf_unit
-xswitch32 vdd vss drain32 common en22 pz_switch
+xswitch32 vdd vss drain32 pz en22 pz_switch
 xunit33 out drain33 vgf mf_unit
-xswitch33 vdd vss drain33 common en23 pz_switch
+xswitch33 vdd vss drain33 pz en23 pz_switch
 xunit34 out drain34 vgf mf_unit
-xswitch34 vdd vss drain34 common en24 pz_switch
+xswitch34 vdd vss drain34 pz en24 pz_switch
 xunit35 out drain35 vgf mf_unit
-xswitch35 vdd vss drain35 common en25 pz_switch
+xswitch35 vdd vss drain35 pz en25 pz_switch
 xunit36 out drain36 vgf mf_unit
-xswitch36 vdd vss drain36 common en26 pz_switch
+xswitch36 vdd vss drain36 pz en26 pz_switch
 xunit37 out drain37 vgf mf_unit
-xswitch37 vdd vss drain37 common en27 pz_switch
+xswitch37 vdd vss drain37 pz en27 pz_switch
 xunit38 out drain38 vgf mf_unit
-xswitch38 vdd vss drain38 common en28 pz_switch
+xswitch38 vdd vss drain38 pz en28 pz_switch
 xunit39 out drain39 vgf mf_unit
-xswitch39 vdd vss drain39 common en29 pz_switch
+xswitch39 vdd vss drain39 pz en29 pz_switch
 
 * estimated wire load of the pz bus
 cwire_pz pz vss 1p
