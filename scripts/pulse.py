@@ -264,7 +264,10 @@ def shaped_pulse(t, v, t0, after):
             f"{(t0 + after) * 1e9:.4g} ns")
     peak_time, top = refined_peak(t, v, peak)
     amplitude = top - level
-    lowest = float(np.min(v[t > peak_time]))
+    later = v[t > peak_time]
+    if later.size == 0:
+        raise MeasureError("so still rises at the end of the record, so it has no peak")
+    lowest = float(np.min(later))
     return {"amplitude": amplitude, "peaking": peak_time - t0,
             "undershoot": 100.0 * max(level - lowest, 0.0) / amplitude,
             "late": 100.0 * abs(float(np.interp(t0 + after, t, v)) - level) / amplitude,

@@ -144,3 +144,10 @@ def test_inl_runs_missing_file(tmp_path):
 def test_inl_runs_bad_pair(tmp_path):
     assert run_pulse("inl-runs", "--t0", "100n", "--full-scale", "100f",
                      "--pulse", "so.dat").returncode != 0
+
+
+def test_shape_rising_to_the_end(tmp_path):
+    t = grid(1.2e-6, 0.2e-9)
+    ramp = BASE + 0.1 * np.maximum(t - T0, 0.0) / 1e-6
+    path = write_wrdata(tmp_path / "so_25.dat", t, ramp)
+    assert_failed(shape("--pulse", f"{path}:25"), "no peak")

@@ -82,6 +82,50 @@ The decoder goes through the stock OpenROAD-flow-scripts on ihp-sg13g2 by one sc
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners do not combine (fast transistors at 1.08 V and 85 C and at 1.32 V and -10 C, slow transistors with bcs passives at 1.08 V and -10 C, fast transistors with wcs passives at 1.32 V and 85 C) and writes doc/crossings.md. It is not part of CI, and it takes about 9 minutes on 8 cores. Its last run, on the design as committed with the extracted core, met every locked row there. The worst figures were ENC 437 e- (fast, 1.08 V, 85 C), servo margin 66.2 degrees (fast, 1.32 V, -10 C), pz residual 0.80% and start-up 40.2 us (fast with wcs passives, 1.32 V, 85 C).
 
+## Front end with the shaper
+
+gercap_frontend joins gercap_channel and gercap_shaper. The shaper takes the pz current into a charge integrator and shapes it into a unipolar pulse at so for a comparator outside this IP.
+
+```
+ gercap_channel ... pz ──► sh_int ── s1 ──► sh_shape ─────────────────────────── so ──► comparator (200 fF)
+                       │   virtual ground,  Rp1, 4 input units (mode), opamp with
+                       │   Cs = 8 pF        RF || CF, trim bank tp[2:0] on node b1
+                       └── sh_baseline: sink to vss, slow loop holds s1 at vdd - 0.30 V
+ sh_bias ◄── gate on ibias (10 uA copies into sh_int, sh_baseline and sh_shape)
+```
+
+| Port | Block | Direction | Range | Function |
+|---|---|---|---|---|
+| so | gercap_shaper, gercap_frontend | analog out | rest about vdd/3 (0.40 V at 1.2 V) | shaped output, rises for a charge; 200 fF load |
+| tp[2:0] | gercap_shaper, gercap_frontend | static digital in | 0 or vdd | peaking-time trim, code 3 untrimmed, about 9% of the first pole a step |
+| mode | gercap_shaper, gercap_frontend | static digital in | 0 or vdd | 0 is PET gain (2 mV/fC at N = 25), 1 is CT gain (four times) |
+| ibias | gercap_shaper | analog in | the channel's ibias net | only gates hang on it; the shaper mirrors its 10 uA |
+
+sh_int is a single-ended integrator. Its NMOS input (1600/1 um, 0.18 mA in weak inversion) sits at pz, so pz rests at its Vgs, at least 146 mV below out at every corner, and the units stay saturated. A bleed carries most of the input current, so the cascoded output branch runs at 40 uA and s1 can rest high. sh_baseline sinks the units' DC (0.14 to 3.1 uA) from pz to vss. A nanoamp OTA with its zero in its own load drives a degenerated PMOS transconductor whose current, less a 2 uA offset, is mirrored into the sink, so the loop's speed hardly follows the current (5.9 to 10.3 kHz). sh_shape takes s1 through Rp1 into node b1, which carries four 1 pF input units and the 3-bit trim bank. The units feed the opamp's virtual ground, with RF in parallel with CF as feedback. In PET the back plates of three units are switched to vss, in CT to the virtual ground, so node b1 always sees four units and the gain steps by four while the first pole stays put. so rests at a third of vdd, set by a divider at the opamp's other input, and s1 reaches so only through capacitors, so so's rest does not follow N, the dark current or the mode. The opamp gets 0.65 pF more Miller capacitance in PET, where its feedback factor is three times CT's.
+
+### Results of the shaper
+
+The figures come from `signoff sim` runs of each bench on the committed design (schematic netlists of every shaper cell, extracted csa_core and mf_unit, estimated wire loads on s1 and so). The rows are the design's own, never locked. A row that is missed stands in signoff/pending with its best figure.
+
+| Row | Bench | Limit | tt | Worst | Netlist |
+|---|---|---|---|---|---|
+| Peaking at code 3, PET / CT | shaper | 37.5 to 62.5 ns | 48.3 / 58.2 ns | 69.5 ns at ss_hot PET (missed) | schematic shaper, extracted core |
+| Peak over N Q, N = 10 to 40 | shaper | at most 2% | 31.8% | missed at every corner | same |
+| Gain at N = 25, PET / CT | shaper | 1.6 to 2.4 / 6.4 to 9.6 mV/fC | 2.03 / 7.59 | see pending | same |
+| Undershoot, return 250 ns after the charge | shaper | at most 1%, 1% | 0%, 2.7% | return missed | same |
+| Peaking with the searched code | trim | 47.5 to 52.5 ns | 50.2 ns (code 6, PET) | see pending | same |
+| INL at so, PET 5 to 100 fC, N = 40 | shaper_inl_pet | at most 1% | 0.32% | | same |
+| Chain ENC at so, N = 10, PET | chain_noise | at most 370 e- tt, 430 e- | 3223 e- | 3649 e- at ss_hot (missed) | same |
+| Shaper's share of the noise power, N = 10 | chain_noise | at most 10% | 93% | missed | same |
+| Rest of so over N, dark current and mode | so_rest | at most 5 mV | 0.001 mV | | same |
+| pz below out, 100 fC at N = 40, 60 nA | headroom | at least 120 mV | 152 mV | 146 mV at ss_cold | same |
+| Lowest s1, same pulse | headroom | at least 150 mV | 359 mV | 303 mV at ss_cold | same |
+| Every shaper loop | shaper_loop | at least 60 deg | 61 deg and more | see pending | schematic |
+| Front end / shaper power | frontend_power | 2.2 / 0.45 mW | 2.14 / 0.444 mW | | same |
+| Overshoot at out, 50 fC, N = 40 into the shaper / 50 Ohm | overshoot | at most 5% | 2.4% / 8.4% | 50 Ohm missed | same |
+
+The chain's noise is dominated by the opamp of sh_shape. Its input pair reaches so times the stage's noise gain (about 6 in PET), and one electron at N = 10 is only 0.19 uV at s1, because every node must carry 100 fC at N = 40. doc/design_review.rst (findings 37 and 38) and doc/failures.md give the analysis. The peak's spread over N comes from sh_int's closed-loop time constant, about Cpz/gm, which grows with the units' capacitance on pz. A 200 Ohm resistor between the units and pz brought the overshoot into 50 Ohm from 8.4% to 2.3%, but the model's array fit has no place for it (the model agreement fell apart), so it was withdrawn and the 50 Ohm case stays open.
+
 ## Layout of the core
 
 csa_core holds M1 to M6, Rs, Rc, Cc and one mf_unit, the same cell that every pole-zero unit uses. layout/csa_core.tcl draws both cells with the PDK's Magic device generators. The NMOS transistors stand in a row on the vss rail, each in its own substrate ring, and M1's 30 fingers have a dummy finger tied to vss at each end. M2 (14 fingers) and M3 stand above them in n-well rings on the vdd rail, and Rs sits between Rc and the vdd rail. mf_unit sits over M1, so that in runs about 4 um from M1's gates to Mf's drains, and out reaches Cf's bottom plate on Metal5 from the other side. Cc closes the row at the right.
@@ -103,7 +147,7 @@ signoff/gercap.toml simulates every channel row on the extracted csa_core and mf
 
 ## Using it
 
-You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF PASS too, and signoff/pending lists nothing.
+You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN: every locked row is met, and the shaper's rows that are not met, the overshoot into 50 Ohm and the parts not built yet (power-down, wake-up, channel_ctrl, the model to so) stand in signoff/pending with their best figures.
 
 Run the channel at the typical corner and print its main figures:
 

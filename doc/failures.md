@@ -111,3 +111,27 @@ The first fit of the pole-zero array biased vgf through 1 GOhm. The gate leakage
 ## Decoder testbench charges drifting by 4%
 
 The decoder testbench first injected one pulse every 2 us into the model. Each pulse moves vgf through the servo, so the channel did not settle between codes. The delivered charge fell by 4% over the first codes at the same N. Each code now starts from the model's settled state, and the charges agree within 0.2%.
+
+## Shaper peak falling with N
+
+At tt the peak of so over N Q was 0.094, 0.080 and 0.070 uV/e for N = 10, 25 and 40 (PET, 20 fC), a spread of 31% against the 2% asked. sh_int closes its loop around Cs = 8 pF against N pF of unit capacitors, its own 1600/1 um input and the wires on pz, so its closed-loop time constant grows from about 7 ns at N = 10 to about 13 ns at N = 40, and s1's step at N = 40 takes tens of ns. A 50 ns shaper then loses more of the peak at high N. Three attempts were made. The first cut with a 1.5 kOhm, 8 pF first pole loaded s1 and gave 35%. A first pole of 6.5 kOhm with the input units on its node lightened s1 and gave 31.8%. Without the 200 Ohm resistor that had been put in front of pz the spread fell from 30% to 20%, which shows how much the pz pulse's own length costs. The remaining lever is sh_int's transconductance, which needs about twice the input current and does not fit the 0.45 mW of the shaper.
+
+## Chain noise of the shaper's opamp
+
+The chain ENC at so came to 3223 e- at tt for N = 10 in PET, and the shaper carried 93% of the noise power (`signoff run`, chain_noise). The two input devices of sh_shape's opamp alone carry 37%. The gain from s1 to so is set by the input units over CF (3.6 in PET), so the opamp's own noise reaches so times about 6, while one electron at N = 10 is only 0.19 uV at s1. Every node of the shaper must carry the 0.48 V step of 100 fC at N = 40, so at N = 10 each node works at a quarter of its range, and kT/C of the resistors at those nodes costs over 100 e- for each one as well. The analysis in the design review (finding 38) puts a 10% share out of reach within 0.45 mW.
+
+## Baseline loop held off by leakage at ff_hot
+
+The first baseline loop landed in a second operating point at ff_hot, with pz at 34 mV, sh_int's input off and s1 at the rail. The OTA's NMOS mirror output (0.5/1 um) leaked 4.2 nA at 85 C with its gate at 1 mV, four times the 1 nA that the OTA can source, so the correct point did not exist there. The mirror now is a stack of ten 0.15/0.13 um devices that leak 0.02 nA, the PMOS mirror fingers are 0.15/4 um, and the 2 uA offset sink moved off the sink diode's gate, where it had run in triode at ff_hot and taken 73% of the loop's signal.
+
+## CT shaping too slow at ss_hot
+
+In CT the four input units put the opamp's noise gain near 17, so with one Miller capacitor sized for PET the CT loop had only about 4 MHz. At ss_hot CT peaked at 89 ns with 3.3% undershoot and 5.8 mV/fC. CC is now 0.35 pF, and a switch adds 0.65 pF in PET only, which brought ss_hot CT to 63 ns, 6.8 mV/fC and no undershoot while every loop kept at least 69 deg.
+
+## Rest of so spread by a small mirror
+
+so's rest is the opamp's reference. It came first from 2.5 uA of a 1/1 um PMOS copy into a resistor, and it spread with a standard deviation of 19 mV over the 20 mismatch samples. It now comes from a 400 kOhm and 200 kOhm rppd divider from vdd, filtered by 1 MOhm and 5 pF.
+
+## Isolation resistor against the ringing at out
+
+Into 50 Ohm at N = 40 out overshot 8.4% (tt), because the follower drove N pF of unit capacitors behind about 58 Ohm. 200 Ohm of rppd between the units' switches and pz cut it to 2.3% at the worst corner and kept every locked row at tt. The whole run then showed the model agreement failing (36% and 61% peak error, and a negative fitted array resistance at two corners), because the model's array fit knows one pole at pz and not the resistor. The resistor was withdrawn. Into the shaper's input the overshoot is 2.4% without it, and the 50 Ohm case stays in signoff/pending until the model carries the resistor.
