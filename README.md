@@ -159,6 +159,8 @@ Pass the tests (pytest on the measurement scripts, then `signoff run` on each co
 
 `make datasheet` runs the benches behind the datasheet's curves and operating points at tt and ss_cold and redraws the PNGs in doc/, `make records` writes the model records, `make flow` places and routes the decoder, and `make tb` netlists the channel's testbench schematic. `make netlists` writes the leaf netlists from the xschem schematics in cells/ into build/xschem/, `make layout` draws csa_core and mf_unit into build/layout/, and `make logic` compiles the decoder for d_cosim. `make picture` renders the core's layout into doc/csa_core_layout.png, and `make crossings` writes doc/crossings.md. `signoff sim signoff/gercap.toml BENCH --corner tt` runs one bench at one corner.
 
+The shaper's benches raised a whole `signoff run signoff/gercap.toml` to 110 CPU-minutes (16.7 minutes on 8 cores, measured with `time` before the last changes), above the 60 CPU-minutes that keep CI near 30 minutes on a 2-core machine. The shaper deck (three transients a mode and corner, about 50 s), the linearity decks (five transients, about 45 s) and the rest level under 20 mismatch samples (nine operating points a sample) take most of it.
+
 ## Design files
 
 | Path | Contents |
