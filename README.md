@@ -115,8 +115,8 @@ The figures come from `signoff sim` runs of each bench on the committed design (
 | Undershoot, return 250 ns after the charge | shaper | at most 1%, 1% | 0%, 2.7% | return missed | same |
 | Peaking with the searched code | trim | 47.5 to 52.5 ns | 50.2 ns (code 6, PET) | see pending | same |
 | INL at so, PET 5 to 100 fC, N = 40 | shaper_inl_pet | at most 1% | 0.32% | | same |
-| Chain ENC at so, N = 10, PET | chain_noise | at most 370 e- tt, 430 e- | 3223 e- | 3649 e- at ss_hot (missed) | same |
-| Shaper's share of the noise power, N = 10 | chain_noise | at most 10% | 93% | missed | same |
+| Chain ENC at so, N = 10, PET | chain_noise | at most 370 e- tt, 430 e- | 2674 e- | 4526 e- at ss_cold in CT (missed) | same |
+| Shaper's share of the noise power, N = 10 | chain_noise | at most 10% | 84 to 99% | missed | same |
 | Rest of so over N, dark current and mode | so_rest | at most 5 mV | 0.001 mV | | same |
 | pz below out, 100 fC at N = 40, 60 nA | headroom | at least 120 mV | 152 mV | 146 mV at ss_cold | same |
 | Lowest s1, same pulse | headroom | at least 150 mV | 359 mV | 303 mV at ss_cold | same |
