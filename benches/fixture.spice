@@ -97,12 +97,15 @@ xload so vss cap_cmim w=11.5e-6 l=11.5e-6 m=1
 .ends so_load
 
 * static trim and mode pins, 1 kOhm source each
-.subckt shaper_pins tp0 tp1 tp2 mode vdd vss tpcode=3 ct=0
+* mode flips with a 1 ns edge at ton and back at toff; the defaults lie
+* beyond any run, so the pin is static.
+.subckt shaper_pins tp0 tp1 tp2 mode vdd vss tpcode=3 ct=0 ton=1 toff=2
 .param code={max(0, min(7, floor(tpcode + 0.5)))}
 e0 level0 vss vdd vss {floor(code / 1) - 2 * floor(code / 2)}
 e1 level1 vss vdd vss {floor(code / 2) - 2 * floor(code / 4)}
 e2 level2 vss vdd vss {floor(code / 4) - 2 * floor(code / 8)}
-emode levelmode vss vdd vss {ct > 0.5}
+vflip flip vss pwl(0 0 {ton} 0 {ton + 1n} 1 {toff} 1 {toff + 1n} 0)
+bmode levelmode vss v = v(vdd, vss) * abs({ct > 0.5} - v(flip, vss))
 r0 level0 tp0 1k
 r1 level1 tp1 1k
 r2 level2 tp2 1k

@@ -1,9 +1,10 @@
 GERCAP shaper headroom testbench
-.param npz_used=40 mode_used=0 tpcode_used=3 idark_used=60n charge_used=100f
+.param npz_used=40 mode_used={mode} tpcode_used=3 idark_used=60n
+.param charge_used={mode > 0.5 ? 20e-15 : 100e-15}
 .include $ROOT/benches/frontend_circuit.spice
 xinjector in 0 injector q={charge_used} t0=100n
 
-* 100 fC at N = 40 and 60 nA in PET
+* full scale at N = 40 and 60 nA: 100 fC in PET, 20 fC in CT
 .control
 set num_threads=1
 op
@@ -22,7 +23,9 @@ print unit_vsd_min_mv
 let s1_rest_mv = v(xshaper.s1) * 1000
 print s1_rest_mv
 set s1_rest = $&s1_rest_mv
-save v(out) v(pz) v(xshaper.s1) i(vdd) i(vddsh)
+let so_rest_mv = v(so) * 1000
+set so_rest = $&so_rest_mv
+save v(out) v(pz) v(so) v(xshaper.s1) i(vdd) i(vddsh)
 tran 0.2n 2u 0 1n
 * reject an operating point far from idle
 let idle_ma = -(i(vdd)[0] + i(vddsh)[0]) * 1000
@@ -35,9 +38,12 @@ let margin = v(out) - v(pz)
 meas tran pz_margin min margin
 meas tran s1_lowest min v(xshaper.s1)
 meas tran s1_highest max v(xshaper.s1)
+meas tran so_highest max v(so)
 let pz_margin_mv = pz_margin * 1000
 let s1_low_mv = s1_lowest * 1000
 let s1_above_rest_mv = s1_highest * 1000 - $s1_rest
-print pz_margin_mv s1_low_mv s1_above_rest_mv
+let so_high_mv = so_highest * 1000
+let so_swing_mv = so_highest * 1000 - $so_rest
+print pz_margin_mv s1_low_mv s1_above_rest_mv so_high_mv so_swing_mv
 .endc
 .end

@@ -3,10 +3,13 @@ GERCAP shaper testbench
 .include $ROOT/benches/frontend_circuit.spice
 xinjector in 0 injector q={charge_used} t0=100n
 
+* test current into pz for sh_int's pole
+itest 0 pz dc 0 ac 1
+
 * 20 fC at N = 10, 25 and 40 in one run, each from its operating point
 .control
 set num_threads=1
-save v(so) i(vdd) i(vddsh)
+save v(so) v(xshaper.s1) i(vdd) i(vddsh)
 foreach units 10 25 40
   alterparam npz_used = $units
   reset
@@ -19,6 +22,15 @@ foreach units 10 25 40
     quit 3
   end
   wrdata so_{$units}.dat v(so)
+
+  * find sh_int's pole from the phase of s1 over the test current
+  * -j v(s1) is the integrator's 1/(w Cs) with the pole's lag alone, so the
+  * pole sits where its phase reaches -45 degrees.
+  ac dec 40 1meg 1g
+  let lag = 180 / pi * cph(-j(v(xshaper.s1)))
+  meas ac pole_hz when lag=-45
+  let pole_n{$units}_ns = 1e9 / (2 * pi * pole_hz)
+  print pole_n{$units}_ns
 end
 .endc
 .end

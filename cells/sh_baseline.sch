@@ -9,6 +9,8 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p_vss lab=vss}
 C {devices/iopin.sym} -400 -200 0 0 {name=p_pz lab=pz}
 C {devices/ipin.sym} -400 -160 0 0 {name=p_s1 lab=s1}
 C {devices/ipin.sym} -400 -120 0 0 {name=p_iref lab=iref}
+C {devices/ipin.sym} -400 -80 0 0 {name=p_mode lab=mode}
+C {devices/opin.sym} -400 -40 0 0 {name=p_vhold lab=vhold}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
@@ -16,17 +18,17 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {iref diode, 2 uA a finger} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MNV l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=vref}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=vhold}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {2 uA through RV} 480 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RV w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 840 30 0 0 {name=l10 lab=vref}
-T {125 kOhm: reference 0.25 V below vdd} 900 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 840 30 0 0 {name=l10 lab=vhold}
+T {125 kOhm: reference 0.25 V below vdd, exported to hold sh_int's switched plate in CT} 900 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CV model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l11 lab=vref}
+C {devices/lab_pin.sym} 0 170 0 0 {name=l11 lab=vhold}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l12 lab=vdd}
 T {2 pF reference filter} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=MNT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -101,21 +103,21 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l58 lab=pt}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l59 lab=nt}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l60 lab=vdd}
 T {stack of ten: about 20 nA} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=MTD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=MTD l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 970 0 1 {name=l61 lab=nt}
 C {devices/lab_pin.sym} 400 1000 0 0 {name=l62 lab=nt}
 C {devices/lab_pin.sym} 440 1030 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 440 1000 0 1 {name=l64 lab=vss}
-T {tail diode} 480 980 0 0 0.2 0.2 {}
+T {tail diode, four fingers for the four tail fingers} 480 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=MTL l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 970 0 1 {name=l65 lab=tail}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=l66 lab=nt}
 C {devices/lab_pin.sym} 860 1030 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 860 1000 0 1 {name=l68 lab=vss}
-T {tail, about 20 nA} 900 980 0 0 0.2 0.2 {}
+T {tail finger, always on: 5 nA, a quarter, in CT} 900 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l69 lab=a1}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l70 lab=vref}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l70 lab=vhold}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l71 lab=tail}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l72 lab=vss}
 T {pair, weak inversion} 60 1180 0 0 0.2 0.2 {}
@@ -333,3 +335,81 @@ C {devices/lab_pin.sym} 820 3600 0 0 {name=l208 lab=sf}
 C {devices/lab_pin.sym} 860 3630 0 1 {name=l209 lab=vss}
 C {devices/lab_pin.sym} 860 3600 0 1 {name=l210 lab=vss}
 T {sink, 0.14 to 3.1 uA, weak inversion} 900 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MTS l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3770 0 1 {name=l211 lab=ts}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=l212 lab=nt}
+C {devices/lab_pin.sym} 20 3830 0 1 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 20 3800 0 1 {name=l214 lab=vss}
+T {three tail fingers, 15 nA in PET only} 60 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3800 0 0 {name=MMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 3770 0 1 {name=l219 lab=modeb}
+C {devices/lab_pin.sym} 820 3800 0 0 {name=l220 lab=mode}
+C {devices/lab_pin.sym} 860 3830 0 1 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 860 3800 0 1 {name=l222 lab=vss}
+T {mode inverter} 900 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=MMP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3970 0 1 {name=l223 lab=vdd}
+C {devices/lab_pin.sym} -20 4000 0 0 {name=l224 lab=mode}
+C {devices/lab_pin.sym} 20 4030 0 1 {name=l225 lab=modeb}
+C {devices/lab_pin.sym} 20 4000 0 1 {name=l226 lab=vdd}
+T {mode inverter} 60 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4000 0 0 {name=MSW1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 3970 0 1 {name=l301 lab=tail}
+C {devices/lab_pin.sym} 400 4000 0 0 {name=l302 lab=modeb}
+C {devices/lab_pin.sym} 440 4030 0 1 {name=l303 lab=w1}
+C {devices/lab_pin.sym} 440 4000 0 1 {name=l304 lab=vss}
+T {opens in CT, stack of ten like MOD: the sink acts through a quarter of Cs there, so a quarter of the tail keeps the crossover} 480 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4000 0 0 {name=MSW2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 3970 0 1 {name=l305 lab=w1}
+C {devices/lab_pin.sym} 820 4000 0 0 {name=l306 lab=modeb}
+C {devices/lab_pin.sym} 860 4030 0 1 {name=l307 lab=w2}
+C {devices/lab_pin.sym} 860 4000 0 1 {name=l308 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 900 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MSW3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4170 0 1 {name=l309 lab=w2}
+C {devices/lab_pin.sym} -20 4200 0 0 {name=l310 lab=modeb}
+C {devices/lab_pin.sym} 20 4230 0 1 {name=l311 lab=w3}
+C {devices/lab_pin.sym} 20 4200 0 1 {name=l312 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 60 4180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4200 0 0 {name=MSW4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 4170 0 1 {name=l313 lab=w3}
+C {devices/lab_pin.sym} 400 4200 0 0 {name=l314 lab=modeb}
+C {devices/lab_pin.sym} 440 4230 0 1 {name=l315 lab=w4}
+C {devices/lab_pin.sym} 440 4200 0 1 {name=l316 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 480 4180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4200 0 0 {name=MSW5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 4170 0 1 {name=l317 lab=w4}
+C {devices/lab_pin.sym} 820 4200 0 0 {name=l318 lab=modeb}
+C {devices/lab_pin.sym} 860 4230 0 1 {name=l319 lab=w5}
+C {devices/lab_pin.sym} 860 4200 0 1 {name=l320 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 900 4180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4400 0 0 {name=MSW6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4370 0 1 {name=l321 lab=w5}
+C {devices/lab_pin.sym} -20 4400 0 0 {name=l322 lab=modeb}
+C {devices/lab_pin.sym} 20 4430 0 1 {name=l323 lab=w6}
+C {devices/lab_pin.sym} 20 4400 0 1 {name=l324 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 60 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4400 0 0 {name=MSW7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 4370 0 1 {name=l325 lab=w6}
+C {devices/lab_pin.sym} 400 4400 0 0 {name=l326 lab=modeb}
+C {devices/lab_pin.sym} 440 4430 0 1 {name=l327 lab=w7}
+C {devices/lab_pin.sym} 440 4400 0 1 {name=l328 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 480 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4400 0 0 {name=MSW8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 4370 0 1 {name=l329 lab=w7}
+C {devices/lab_pin.sym} 820 4400 0 0 {name=l330 lab=modeb}
+C {devices/lab_pin.sym} 860 4430 0 1 {name=l331 lab=w8}
+C {devices/lab_pin.sym} 860 4400 0 1 {name=l332 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 900 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=MSW9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4570 0 1 {name=l333 lab=w8}
+C {devices/lab_pin.sym} -20 4600 0 0 {name=l334 lab=modeb}
+C {devices/lab_pin.sym} 20 4630 0 1 {name=l335 lab=w9}
+C {devices/lab_pin.sym} 20 4600 0 1 {name=l336 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 60 4580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4600 0 0 {name=MSW10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 4570 0 1 {name=l337 lab=w9}
+C {devices/lab_pin.sym} 400 4600 0 0 {name=l338 lab=modeb}
+C {devices/lab_pin.sym} 440 4630 0 1 {name=l339 lab=ts}
+C {devices/lab_pin.sym} 440 4600 0 1 {name=l340 lab=vss}
+T {tail switch, stack of ten: one 1/1 device would leak 2 nA into the 5 nA tail at ff_hot} 480 4580 0 0 0.2 0.2 {}

@@ -9,6 +9,8 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p_vss lab=vss}
 C {devices/iopin.sym} -400 -200 0 0 {name=p_pz lab=pz}
 C {devices/opin.sym} -400 -160 0 0 {name=p_s1 lab=s1}
 C {devices/ipin.sym} -400 -120 0 0 {name=p_iref lab=iref}
+C {devices/ipin.sym} -400 -80 0 0 {name=p_mode lab=mode}
+C {devices/ipin.sym} -400 -40 0 0 {name=p_vhold lab=vhold}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI l=1u w=1600u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=x}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pz}
@@ -37,10 +39,10 @@ C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=RB w=10e-6 l=98.4e-6 model=rppd body=vs
 C {devices/lab_pin.sym} 420 170 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l18 lab=sb}
 T {2.6 kOhm, 34 times RBD: bleed noise near 12% of MI's} 480 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cs model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cs model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 0 {name=l19 lab=pz}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l20 lab=s1}
-T {8 pF integrating capacitor, bottom plate on s1} 900 180 0 0 0.2 0.2 {}
+T {2 pF unit, all of Cs in CT, bottom plate on s1} 900 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN0 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=iref}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=iref}
@@ -111,7 +113,49 @@ C {sg13g2_pr/rppd.sym} 420 1200 0 0 {name=RFC w=0.5e-6 l=385e-6 model=rppd body=
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l61 lab=vcr}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l62 lab=vcn}
 T {200 kOhm cascode gate filter} 480 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=CFC model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=CFC model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1170 0 0 {name=l63 lab=vcn}
 C {devices/lab_pin.sym} 840 1230 0 0 {name=l64 lab=vss}
-T {2 pF} 900 1180 0 0 0.2 0.2 {}
+T {8 pF: MC's 3 pF of Cgs drags its gate along with x. At 2 pF CT lost 2% more of its step.} 900 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CP1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l101 lab=pz}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l102 lab=k}
+T {2 pF unit, switched in for PET: the same unit as Cs, so the gain steps by exactly four} 60 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1400 0 0 {name=CP2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l103 lab=pz}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l104 lab=k}
+T {2 pF unit, switched in for PET} 480 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1400 0 0 {name=CP3 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 1370 0 0 {name=l105 lab=pz}
+C {devices/lab_pin.sym} 840 1430 0 0 {name=l106 lab=k}
+T {2 pF unit, switched in for PET} 900 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MTN l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l107 lab=k}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l108 lab=modeb}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l109 lab=s1}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l110 lab=vss}
+T {PET switch, n side: carries the low half of s1's swing} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1600 0 0 {name=MTP l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1570 0 1 {name=l111 lab=k}
+C {devices/lab_pin.sym} 400 1600 0 0 {name=l112 lab=mode}
+C {devices/lab_pin.sym} 440 1630 0 1 {name=l113 lab=s1}
+C {devices/lab_pin.sym} 440 1600 0 1 {name=l114 lab=vdd}
+T {PET switch, p side: at most 600 Ohm with MTN over the swing at ss_cold, under 1 ns against 1.5 pF. Its injection leaves pz alone.} 480 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1600 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1570 0 1 {name=l115 lab=k}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l116 lab=modeb}
+C {devices/lab_pin.sym} 860 1630 0 1 {name=l117 lab=vhold}
+C {devices/lab_pin.sym} 860 1600 0 1 {name=l118 lab=vdd}
+T {CT hold: k on the baseline reference, so a change of mode moves s1 by 3 times the loop offset} 900 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l119 lab=modeb}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l120 lab=mode}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l122 lab=vss}
+T {mode inverter} 60 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=MMP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1770 0 1 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 400 1800 0 0 {name=l124 lab=mode}
+C {devices/lab_pin.sym} 440 1830 0 1 {name=l125 lab=modeb}
+C {devices/lab_pin.sym} 440 1800 0 1 {name=l126 lab=vdd}
+T {mode inverter} 480 1780 0 0 0.2 0.2 {}

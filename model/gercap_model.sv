@@ -10,13 +10,14 @@ module gercap_model (
 );
 
     localparam int FixedUnits = 10;
+    localparam int AllUnits = 40;
     localparam real Edge = 1e-9;
     localparam real Pi = 3.141592653589793;
 
     // Block-run parameters, set by plusargs
     // The defaults are the model bench's fit at the typical corner.
-    real gain = 9.02e11;           // V/C, CSA step per charge
-    real rise_tau = 2.45e-9;       // s, CSA pole
+    real gain = 9.14e11;           // V/C, CSA step per charge
+    real rise_tau = 2.27e-9;       // s, CSA pole
     real in_level = 0.2836;        // V, input node
     real vsd_target = 0.04465;     // V, Mf drop that the servo holds
     real slope = 0.0334;           // V, n UT of Mf and the units
@@ -25,10 +26,13 @@ module gercap_model (
     real unit_current = 45.2e-9;   // A, one unit at vgf_level
     real vgf_level = 0.1548;       // V, servo output in the block run
     real c_unit = 1.033e-12;       // F, out to drain of one unit
-    real couple = 0.307;           // share of out that reaches vgf
-    real share = 1.051;            // delivered share of a unit's current
+    real couple = 0.301;           // share of out that reaches vgf
+    real share = 1.002;            // delivered share of a unit's current
     real load = 1997.0;            // Ohm, shaper input
-    real c_pz = 1.56e-12;          // F, across the load
+    real series = 199.6;           // Ohm, from the bus to pz
+    real c_pz = 1.45e-15;          // F, across the load
+    real c_bus = 2.25e-12;         // F, bus to vss with every unit on
+    real c_dummy = 1.03e-12;       // F, dummy of one unit that is off
     real servo_rate = 2.93e5;      // 1/s, dvgf/dt per volt of drop error
     real enc = 6.16e-17;           // C rms, noise charge of one pulse
     real dark = 35e-9;             // A, APD dark current
@@ -42,6 +46,7 @@ module gercap_model (
     real edge_current = 0.0;       // A, injection in progress
     real edge_charge = 0.0;        // C, still to be injected
     real delivered = 0.0;          // C, charge into the load since time 0
+    real bus;                      // V, common drain side of the switches
     int  units;
 
     // Mf from out to in and one saturated unit from out to pz
@@ -85,7 +90,10 @@ module gercap_model (
         void'($value$plusargs("couple=%f", couple));
         void'($value$plusargs("share=%f", share));
         void'($value$plusargs("load=%f", load));
+        void'($value$plusargs("series=%f", series));
         void'($value$plusargs("c_pz=%f", c_pz));
+        void'($value$plusargs("c_bus=%f", c_bus));
+        void'($value$plusargs("c_dummy=%f", c_dummy));
         void'($value$plusargs("servo_rate=%f", servo_rate));
         void'($value$plusargs("enc=%f", enc));
         void'($value$plusargs("dark=%f", dark));
@@ -95,7 +103,7 @@ module gercap_model (
 
     // Start settled at the dark current
     // vgf is set so that Mf carries the dark current at the target drop, and
-    // pz starts at the units' DC current into the load.
+    // the units' DC current flows through the series resistor into the load.
     task automatic settle();
         units = FixedUnits + $countones(en);
         out_rest = in_level + vsd_target;
@@ -104,6 +112,7 @@ module gercap_model (
         servo_level = vgf_level - slope * $ln(dark / feedback_law(out_rest, vgf_level, in_level));
         vgf = servo_level;
         pz = units * share * load * unit_law(out, vgf);
+        bus = pz * (1.0 + series / load);
     endtask
 
     initial begin
@@ -115,7 +124,7 @@ module gercap_model (
 
     // Advance one step
     task automatic advance();
-        real injected, out_next, alpha, tau_pz;
+        real injected, out_next, drive, c_total, pz_sum, bus_next;
 
         units = FixedUnits + $countones(en);
 
@@ -136,12 +145,16 @@ module gercap_model (
         servo_level -= step * servo_rate * (out_next - in_level - vsd_target);
         vgf = servo_level + couple * (out_next - out_rest);
 
-        // units into the load, implicit in pz
-        // (RL Cpz + alpha Cu) dpz/dt = alpha Cu dout/dt + alpha Iu - pz, alpha = N k RL
-        alpha = units * share * load;
-        tau_pz = load * c_pz + alpha * c_unit;
-        pz = (tau_pz * pz + alpha * c_unit * (out_next - out)
-              + step * alpha * unit_law(out_next, vgf)) / (tau_pz + step);
+        // units onto the bus, then through the series resistor into the load
+        // Both nodes are implicit, because Rs Cpz is far below the step.
+        drive = units * share;
+        c_total = c_bus + (AllUnits - units) * c_dummy + drive * c_unit;
+        pz_sum = c_pz / step + 1.0 / series + 1.0 / load;
+        bus_next = (c_total * bus / step + drive * c_unit * (out_next - out) / step
+                    + drive * unit_law(out_next, vgf) + c_pz * pz / (step * series * pz_sum))
+                   / (c_total / step + 1.0 / series - 1.0 / (series * series * pz_sum));
+        pz = (c_pz * pz / step + bus_next / series) / pz_sum;
+        bus = bus_next;
         delivered += step * pz / load;
         out = out_next;
     endtask

@@ -82,7 +82,36 @@ def contributions(pairs):
 def share(power, prefix):
     total = sum(power.values())
     return 100.0 * sum(value for path, value in power.items()
-                       if path == prefix or path.startswith(prefix + ".")) / total
+                       if belongs(path, prefix)) / total
+
+
+def belongs(path, prefix):
+    return path == prefix or path.startswith(prefix + ".")
+
+
+def group_noise(power, groups):
+    """Noise voltage of each named group of device paths, and of the rest."""
+    grouped = {}
+    claimed = set()
+    for name, prefixes in groups:
+        paths = [path for path in power if any(belongs(path, prefix) for prefix in prefixes)]
+        if not paths:
+            raise NoiseError(f"group {name} ({'+'.join(prefixes)}) has no noise source")
+        overlap = claimed.intersection(paths)
+        if overlap:
+            raise NoiseError(f"group {name} takes {sorted(overlap)[0]} from another group")
+        claimed.update(paths)
+        grouped[name] = math.sqrt(sum(power[path] for path in paths))
+    rest = math.sqrt(sum(value for path, value in power.items() if path not in claimed))
+    return grouped, rest
+
+
+def group_argument(text):
+    name, separator, prefixes = text.partition("=")
+    parts = [part for part in prefixes.split("+") if part]
+    if not separator or not name.isidentifier() or not parts:
+        raise argparse.ArgumentTypeError(f"expected NAME=PREFIX[+PREFIX...], got {text!r}")
+    return name, parts
 
 
 def main(argv=None):
@@ -92,6 +121,8 @@ def main(argv=None):
     parser.add_argument("--t0", type=pulse.quantity, required=True)
     parser.add_argument("--charge", type=pulse.quantity, required=True)
     parser.add_argument("--block", default="xshaper", help="instance whose share is printed")
+    parser.add_argument("--group", type=group_argument, action="append", default=[],
+                        help="NAME=PREFIX[+PREFIX]: noise of these instances, printed as NAME_uv")
     parser.add_argument("--top", type=int, default=5)
     args = parser.parse_args(argv)
     try:
@@ -109,10 +140,17 @@ def main(argv=None):
         for path, value in ranked[:args.top]:
             print(f"chain_noise: {path} carries {100 * value / whole:.1f} % of the noise power",
                   file=sys.stderr)
+        grouped, rest = group_noise(power, args.group)
+        block = math.sqrt(sum(value for path, value in power.items()
+                              if belongs(path, args.block)))
         lines = [pulse.report("enc_e", enc),
                  pulse.report("shaper_share_pct", share(power, args.block)),
+                 pulse.report("shaper_noise_uv", block * 1e6),
                  pulse.report("noise_uv", total * 1e6),
                  pulse.report("gain_mv_fc", gain * 1e-12)]
+        lines += [pulse.report(f"{name}_uv", volts * 1e6) for name, volts in grouped.items()]
+        if args.group:
+            lines.append(pulse.report("ungrouped_uv", rest * 1e6))
     except (NoiseError, pulse.MeasureError, wrdata.WrdataError) as error:
         print(f"chain_noise: {error}", file=sys.stderr)
         return 1

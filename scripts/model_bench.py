@@ -151,11 +151,14 @@ def block_runs(env):
     unit = {"vgf": vgf, "unit_current": unit_gate, "vsd": (op["out_v"] - vin)[order],
             "feedback_current": feedback_drain[order], "freq": freq, "ac_current": ac_current}
 
-    # array into its load
-    folder, array_op = simulate("array", "model/array.sp", unit_values, env)
-    freq, (transfer,) = wrdata.read(os.path.join(folder, "array_ac.dat"), 1,
-                                    complex_values=True)
-    array = {"op": array_op, "freq": freq, "transfer": transfer, "vgf_share": couple}
+    # array into its load at N, and with every unit on for the dummies
+    runs = []
+    for name, units in (("array", UNITS), ("array_full", model_fit.ALL_UNITS)):
+        folder, array_op = simulate(name, "model/array.sp", dict(unit_values, npz=units), env)
+        freq, (transfer, bus) = wrdata.read(os.path.join(folder, "array_ac.dat"), 2,
+                                            complex_values=True)
+        runs.append({"op": array_op, "freq": freq, "transfer": transfer, "bus": bus})
+    array = dict(runs[0], vgf_share=couple, full=runs[1])
 
     # servo loop and noise, each as its own bench runs it
     folder, _ = simulate("servo", "servo.sp", common, env)
@@ -201,7 +204,8 @@ def plusargs(parameters, dark):
         "vsd_target": "vsd_target_v", "slope": "slope_v", "knee": "knee_v",
         "feedback_sat": "feedback_sat_a", "unit_current": "unit_current_a",
         "vgf_level": "vgf_v", "c_unit": "c_unit_f", "couple": "vgf_couple",
-        "share": "unit_share", "load": "load_ohm", "c_pz": "pz_c_f",
+        "share": "unit_share", "load": "load_ohm", "series": "series_ohm",
+        "c_pz": "pz_c_f", "c_bus": "bus_c_f", "c_dummy": "dummy_c_f",
         "servo_rate": "servo_rate_per_s", "enc": "enc_c",
     }
     values = {argument: parameters[key] for argument, key in names.items()}

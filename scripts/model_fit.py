@@ -15,9 +15,12 @@ ELECTRON = 1.602176634e-19
 DRAIN_FIT_FLOOR = 5e-3
 KNEE_SPAN = (5e-3, 0.2)
 
-# The array is fitted where both its capacitive and its load pole matter.
-ARRAY_BAND = (1e6, 200e6)
+# The array is fitted from the units' own zero near 150 kHz to past the
+# bus pole, which the dummies hold near 2 MHz at every N.
+ARRAY_BAND = (1e5, 2e8)
 ARRAY_MIN_POINTS = 5
+ARRAY_PASSES = 6
+ALL_UNITS = 40
 
 # The unit capacitance is read at the highest frequency of the unit run,
 # and its conductance from the DC sweep.
@@ -45,6 +48,15 @@ def require(values, names, what):
     bad = [name for name in names if not math.isfinite(values[name])]
     if bad:
         raise FitError(f"{what}: figure {', '.join(bad)} is not finite")
+
+
+def array_records(run, what):
+    if not isinstance(run, dict):
+        raise FitError(f"{what}: no records")
+    missing = [name for name in ("op", "freq", "transfer", "bus") if name not in run]
+    if missing:
+        raise FitError(f"{what}: no record {', '.join(missing)}")
+    require(run["op"], ("load_ohm",), what)
 
 
 # Amplifier: gain and rise
@@ -173,13 +185,54 @@ def unit_capacitance(freq, current):
 
 # Array into its load
 
-def array_response(freq, transfer, c_unit, g_unit):
-    """Fit alpha = N k RL and beta = RL Cpz to v(pz) / v(out).
+def solve_scaled(matrix, target):
+    """Least squares with every column scaled to unit norm first.
 
-    Each unit passes k (s Cu (out - pz) + gu out) into the load, and the load
-    is RL in parallel with Cpz, so H (1 + s beta + s alpha Cu) = alpha (s Cu + gu).
+    The columns differ by up to 16 decades (ohms against farads), and
+    lstsq would drop the smaller one as rank-deficient.
     """
-    finite("array AC run", freq, transfer)
+    norms = np.linalg.norm(matrix, axis=0)
+    if np.any(norms == 0):
+        raise FitError("array AC run: a fit column is all zero")
+    solution, *_ = np.linalg.lstsq(matrix / norms, target, rcond=None)
+    return solution / norms
+
+
+def load_response(freq, load_transfer, load):
+    """Series resistance and pz capacitance from v(pz) / v(bus) into RL.
+
+    The bus reaches pz through Rs, and pz carries RL in parallel with Cpz,
+    so v(bus) / v(pz) - 1 = Rs / RL + s Rs Cpz.
+    """
+    finite("array AC run", freq, load_transfer)
+    if not load > 0:
+        raise FitError(f"array run: load is {load:.4g} Ohm, must be positive")
+    s = 2j * math.pi * freq
+    excess = 1.0 / load_transfer - 1.0
+
+    # solve Rs / RL + s Rs Cpz = excess in relative least squares
+    weight = 1.0 / np.maximum(np.abs(excess), 1e-300)
+    columns = np.column_stack((np.full(freq.size, 1.0 / load), s)) * weight[:, None]
+    matrix = np.vstack((columns.real, columns.imag))
+    target = np.concatenate(((excess * weight).real, (excess * weight).imag))
+    series, series_tau = solve_scaled(matrix, target)
+    if series <= 0:
+        raise FitError(
+            f"array AC run: series resistance is {series:.4g} Ohm, pz must lie behind it")
+    if series_tau < 0:
+        raise FitError(f"array AC run: pz capacitance comes out negative ({series_tau:.4g} s)")
+    return float(series), float(series_tau / series)
+
+
+def array_response(freq, transfer, bus_transfer, c_unit, g_unit, load):
+    """Fit the units, the bus and the load to v(pz) / v(out) and v(bus) / v(out).
+
+    Each unit passes k (s Cu (out - bus) + gu out) onto the bus, which holds
+    Cbus to vss and reaches the load through Rs, so with alpha = N k RL and
+    Y = 1 / (Rs + RL / (1 + s RL Cpz)) the bus follows
+    B (s alpha Cu / RL + s Cbus + Y) = alpha (s Cu + gu) / RL.
+    """
+    finite("array AC run", freq, transfer, bus_transfer)
     keep = (freq >= ARRAY_BAND[0]) & (freq <= ARRAY_BAND[1])
     if np.count_nonzero(keep) < ARRAY_MIN_POINTS:
         raise FitError(
@@ -187,20 +240,35 @@ def array_response(freq, transfer, c_unit, g_unit):
             f"{ARRAY_BAND[0]:.3g} and {ARRAY_BAND[1]:.3g} Hz, needs {ARRAY_MIN_POINTS}")
     s = 2j * math.pi * freq[keep]
     h = transfer[keep]
+    bus = bus_transfer[keep]
+    series, c_pz = load_response(freq[keep], h / bus, load)
+    admittance = 1.0 / (series + load / (1 + s * load * c_pz))
 
-    # solve alpha (s Cu + gu - H s Cu) - beta s H = H in relative least squares
-    weight = 1.0 / np.abs(h)
-    columns = np.column_stack((s * c_unit + g_unit - h * s * c_unit, -s * h)) * weight[:, None]
-    matrix = np.vstack((columns.real, columns.imag))
-    target = np.concatenate(((h * weight).real, (h * weight).imag))
-    (alpha, beta), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    # solve alpha (s Cu + gu - B s Cu) - RL Cbus s B = B RL Y in relative least squares
+    # Each pass weighs the equation by the last solution's denominator, so the
+    # error it minimizes is the relative error of B. Weighing by B alone lets
+    # the capacitive share absorb the load pole when the bus is heavy.
+    columns = np.column_stack((s * c_unit + g_unit - bus * s * c_unit, -s * bus * load))
+    target = bus * load * admittance
+    weight = 1.0 / np.abs(target)
+    for _ in range(ARRAY_PASSES):
+        weighted = columns * weight[:, None]
+        matrix = np.vstack((weighted.real, weighted.imag))
+        alpha, c_bus = solve_scaled(
+            matrix, np.concatenate(((target * weight).real, (target * weight).imag)))
+        weight = 1.0 / np.abs(bus * (s * alpha * c_unit + s * c_bus * load + load * admittance))
     if alpha <= 0:
         raise FitError(f"array AC run: alpha is {alpha:.4g} Ohm, the sign is swapped")
-    if beta < 0:
-        raise FitError(f"array AC run: load capacitance comes out negative ({beta:.4g} s)")
-    model = alpha * (s * c_unit + g_unit) / (1 + s * beta + s * alpha * c_unit)
+    if c_bus < 0:
+        raise FitError(f"array AC run: bus capacitance comes out negative ({c_bus:.4g} F)")
+
+    # compare the whole transfer from out to pz
+    model_bus = alpha * (s * c_unit + g_unit) / load / (
+        s * alpha * c_unit / load + s * c_bus + admittance)
+    model = model_bus / (1 + series / load + s * series * c_pz)
     misfit = float(np.max(np.abs(model - h) / np.abs(h)))
-    return float(alpha), float(beta), misfit
+    return {"alpha": float(alpha), "c_bus": float(c_bus), "series": series,
+            "c_pz": c_pz, "misfit": misfit}
 
 
 # Servo
@@ -219,9 +287,8 @@ def servo_rate(crossover, g_gate, g_feedback):
 # Whole fit
 
 def fit(core, unit, array, servo, noise, temp_c, charge, units):
-    """Model parameters from the figures and records of the five block runs."""
+    """Model parameters from the figures and records of the six block runs."""
     require(core["op"], ("out_v", "in_v", "vgf_v", "pz_v"), "core run")
-    require(array["op"], ("load_ohm",), "array run")
     require(servo, ("fc_mhz",), "servo run")
     require(noise, ("enc_e",), "noise run")
     if units < 1:
@@ -255,10 +322,25 @@ def fit(core, unit, array, servo, noise, temp_c, charge, units):
         tau_rise = rise_pole(step["rise"], tau_decay)
         gain = step["amplitude"] / (charge * step_peak_share(tau_rise, tau_decay))
 
-    # array into its load
-    alpha, beta, misfit = array_response(
-        array["freq"], array["transfer"], c_unit, g_unit * (1 - couple))
-    share = alpha / (units * array["op"]["load_ohm"])
+    # array into its load, at N and with every unit on
+    if units >= ALL_UNITS:
+        raise FitError(f"unit count must be below {ALL_UNITS} to see the dummies, got {units}")
+    array_records(array, "array run")
+    array_records(array.get("full"), "array run with every unit on")
+    load = array["op"]["load_ohm"]
+    fitted = array_response(array["freq"], array["transfer"], array["bus"],
+                            c_unit, g_unit * (1 - couple), load)
+    full = array["full"]
+    every = array_response(full["freq"], full["transfer"], full["bus"],
+                           c_unit, g_unit * (1 - couple), full["op"]["load_ohm"])
+    share = fitted["alpha"] / (units * load)
+
+    # take each dummy from what the bus loses with every unit on
+    dummy = (fitted["c_bus"] - every["c_bus"]) / (ALL_UNITS - units)
+    if dummy < 0:
+        raise FitError(
+            f"array runs: the bus holds less with {units} units on than with "
+            f"{ALL_UNITS} ({fitted['c_bus']:.4g} F against {every['c_bus']:.4g} F)")
 
     return {
         "gain_v_per_c": gain,
@@ -274,9 +356,12 @@ def fit(core, unit, array, servo, noise, temp_c, charge, units):
         "c_unit_f": c_unit,
         "vgf_couple": couple,
         "unit_share": share,
-        "load_ohm": array["op"]["load_ohm"],
-        "pz_c_f": beta / array["op"]["load_ohm"],
-        "array_misfit": misfit,
+        "load_ohm": load,
+        "series_ohm": fitted["series"],
+        "pz_c_f": fitted["c_pz"],
+        "bus_c_f": every["c_bus"],
+        "dummy_c_f": dummy,
+        "array_misfit": max(fitted["misfit"], every["misfit"]),
         "servo_rate_per_s": servo_rate(servo["fc_mhz"] * 1e6, g_gate, g_gate + g_drain),
         "enc_c": noise["enc_e"] * ELECTRON,
     }

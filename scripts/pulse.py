@@ -268,8 +268,13 @@ def shaped_pulse(t, v, t0, after):
     if later.size == 0:
         raise MeasureError("so still rises at the end of the record, so it has no peak")
     lowest = float(np.min(later))
+
+    # find the wrong-sign step between the charge and the peak
+    before = v[(t > t0) & (t < peak_time)]
+    first_low = float(np.min(before)) if before.size else level
     return {"amplitude": amplitude, "peaking": peak_time - t0,
             "undershoot": 100.0 * max(level - lowest, 0.0) / amplitude,
+            "wrong_sign": 100.0 * max(level - first_low, 0.0) / amplitude,
             "late": 100.0 * abs(float(np.interp(t0 + after, t, v)) - level) / amplitude,
             "baseline": level}
 
@@ -370,13 +375,35 @@ def command_charge(args):
     return figures
 
 
+def segments(t, v, edges):
+    """Pieces of a record from each edge to the next, times from their edge."""
+    if not edges:
+        return [(0.0, t, v)]
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError("edges must be given in increasing order")
+    if edges[0] <= t[0] or edges[-1] >= t[-1]:
+        raise MeasureError(
+            f"edges must lie inside the record ({t[0] * 1e6:.4g} to {t[-1] * 1e6:.4g} us)")
+    pieces = []
+    for index, edge in enumerate(edges):
+        stop = edges[index + 1] if index + 1 < len(edges) else t[-1]
+        inside = (t > edge) & (t < stop)
+        times = np.concatenate(([edge], t[inside], [stop]))
+        values = np.concatenate(([np.interp(edge, t, v)], v[inside], [np.interp(stop, t, v)]))
+        pieces.append((edge, times, values))
+    return pieces
+
+
 def command_settle(args):
     worst = None
     for path in args.file:
         t, v = load_single(path)
-        time, level = settle_time(t, v, args.tol, args.final_window)
-        print(f"{path}: settles to {level:.6g} V at {time * 1e6:.4g} us", file=sys.stderr)
-        worst = time if worst is None else max(worst, time)
+        for edge, times, values in segments(t, v, args.edge):
+            time, level = settle_time(times, values, args.tol, args.final_window)
+            time -= edge
+            print(f"{path}: settles to {level:.6g} V {time * 1e6:.4g} us after "
+                  f"{edge * 1e6:.4g} us", file=sys.stderr)
+            worst = time if worst is None else max(worst, time)
     return [report("settle_us", worst * 1e6)]
 
 
@@ -436,6 +463,7 @@ def command_shape(args):
              report("unit_gain_mv_fc", float(np.mean(gains)) * 1e-12),
              report("flatness_pct", flatness(gains)),
              report("undershoot_pct", max(r["undershoot"] for r in results.values())),
+             report("wrong_sign_pct", max(r["wrong_sign"] for r in results.values())),
              report("return_pct", max(r["late"] for r in results.values()))]
     for count in units:
         lines.append(report(f"peak_n{count}_mv", results[count]["amplitude"] * 1e3))
@@ -509,6 +537,8 @@ def build_parser():
     settle.add_argument("--file", action="append", required=True)
     settle.add_argument("--tol", type=quantity, required=True)
     settle.add_argument("--final-window", type=quantity, default=5e-6)
+    settle.add_argument("--edge", type=quantity, action="append", default=[],
+                        help="a change at this time: each piece from it to the next settles anew")
     settle.set_defaults(handler=command_settle)
 
     linearity = commands.add_parser("inl", help="integral nonlinearity of pulse heights")

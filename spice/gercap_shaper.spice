@@ -2,9 +2,9 @@
 
 .subckt gercap_shaper vdd vss pz so ibias tp0 tp1 tp2 mode
 xbias vdd vss ibias iint ibase ishape sh_bias
-xint vdd vss pz s1 iint sh_int
-xbase vdd vss pz s1 ibase sh_baseline
-xshape vdd vss s1 so ishape tp0 tp1 tp2 mode sh_shape
+xint vdd vss pz s1 iint mode vhold sh_int
+xbase vdd vss pz s1 ibase mode vhold sh_baseline
+xshape vdd vss s1 so ishape tp0 tp1 tp2 sh_shape
 
 * estimated wire loads of s1 and so
 cwire_s1 s1 vss 0.2p

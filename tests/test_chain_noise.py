@@ -42,12 +42,12 @@ def write_pulse(path, height):
     return write_wrdata(path, t, 0.4 + height * (x**2 / 4.0) * np.exp(2.0 - x))
 
 
-def run(tmp_path, noise, height=10e-3):
+def run(tmp_path, noise, height=10e-3, extra=()):
     pulse_path = write_pulse(tmp_path / "so.dat", height)
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     return subprocess.run(
         [sys.executable, str(ROOT / "scripts" / "chain_noise.py"), "--noise", noise,
-         "--pulse", pulse_path, "--t0", "100n", "--charge", "5f"],
+         "--pulse", pulse_path, "--t0", "100n", "--charge", "5f", *extra],
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
 
 
@@ -58,6 +58,43 @@ def test_known_answer(tmp_path):
     assert values["enc_e"] == approx(13e-6 / 2e12 / ELECTRON, rel=1e-3)
     assert values["shaper_share_pct"] == approx(100 * 25 / 169, rel=1e-6)
     assert values["noise_uv"] == approx(13.0, rel=1e-6)
+    assert values["shaper_noise_uv"] == approx(5.0, rel=1e-6)
+
+
+GROUPS = ("--group", "sh_int=xshaper.xint+xshaper.xbase", "--group", "sh_shape=xshaper.xshape",
+          "--group", "channel=xdut")
+
+
+def test_groups_known_answer(tmp_path):
+    values = figures(run(tmp_path, write_noise(tmp_path / "noise.txt", SOURCES), extra=GROUPS))
+    assert values["sh_int_uv"] == approx(4.0, rel=1e-6)
+    assert values["sh_shape_uv"] == approx(3.0, rel=1e-6)
+    assert values["channel_uv"] == approx(12.0, rel=1e-6)
+    assert values["ungrouped_uv"] == 0.0
+
+
+def test_groups_in_both_orders(tmp_path):
+    noise = write_noise(tmp_path / "noise.txt", SOURCES)
+    pairs = [GROUPS[i:i + 2] for i in range(0, len(GROUPS), 2)]
+    forward = figures(run(tmp_path, noise, extra=GROUPS))
+    backward = figures(run(tmp_path, noise, extra=[item for pair in pairs[::-1] for item in pair]))
+    assert forward == backward
+
+
+def test_group_without_sources_fails(tmp_path):
+    noise = write_noise(tmp_path / "noise.txt", SOURCES)
+    assert_failed(run(tmp_path, noise, extra=("--group", "bias=xshaper.xbias")), "no noise source")
+
+
+def test_overlapping_groups_fail(tmp_path):
+    noise = write_noise(tmp_path / "noise.txt", SOURCES)
+    assert_failed(run(tmp_path, noise, extra=("--group", "shaper=xshaper", "--group",
+                                              "sh_int=xshaper.xint")), "another group")
+
+
+def test_garbled_group_fails(tmp_path):
+    noise = write_noise(tmp_path / "noise.txt", SOURCES)
+    assert run(tmp_path, noise, extra=("--group", "sh_int")).returncode != 0
 
 
 def test_order_does_not_matter(tmp_path):

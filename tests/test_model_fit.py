@@ -23,6 +23,10 @@ SLOPE = 1.3 * UT
 KNEE = 0.027
 C_UNIT = 1.0e-12
 G_UNIT = 1.2e-6
+SERIES = 200.0
+C_PZ = 0.2e-12
+LOAD = 2000.0
+FREQ = np.geomspace(1e5, 3e8, 36)
 
 
 def step_record(amplitude=44e-3, tau_rise=2.5e-9, tau_decay=1e-6, t0=100e-9, couple=0.0):
@@ -34,9 +38,12 @@ def step_record(amplitude=44e-3, tau_rise=2.5e-9, tau_decay=1e-6, t0=100e-9, cou
     return time, out, vgf
 
 
-def array_transfer(alpha, beta, freq):
+def array_transfer(alpha, c_bus, freq, series=SERIES, c_pz=C_PZ, load=LOAD, g_unit=G_UNIT):
+    """v(pz) / v(out) and v(bus) / v(out) of the array model."""
     s = 2j * math.pi * freq
-    return alpha * (s * C_UNIT + G_UNIT) / (1 + s * beta + s * alpha * C_UNIT)
+    admittance = 1 / (series + load / (1 + s * load * c_pz))
+    bus = alpha * (s * C_UNIT + g_unit) / load / (s * alpha * C_UNIT / load + s * c_bus + admittance)
+    return bus / (1 + series / load + s * series * c_pz), bus
 
 
 # amplifier
@@ -126,33 +133,70 @@ def test_unit_capacitance_known_answer_and_sign():
 
 # array into its load
 
-def test_array_response_known_answer():
-    freq = np.geomspace(1e5, 3e8, 36)
-    alpha, beta, misfit = model_fit.array_response(
-        freq, array_transfer(2.0e4, 3.0e-9, freq), C_UNIT, G_UNIT)
-    assert alpha == approx(2.0e4, rel=1e-9)
-    assert beta == approx(3.0e-9, rel=1e-9)
-    assert misfit < 1e-9
+def test_load_response_known_answer():
+    pz, bus = array_transfer(2.0e4, 30e-12, FREQ)
+    series, c_pz = model_fit.load_response(FREQ, pz / bus, LOAD)
+    assert series == approx(SERIES, rel=1e-9)
+    assert c_pz == approx(C_PZ, rel=1e-9)
+
+
+def test_load_response_rejects_pz_above_the_bus():
+    pz, bus = array_transfer(2.0e4, 30e-12, FREQ)
+    with pytest.raises(model_fit.FitError, match="series resistance"):
+        model_fit.load_response(FREQ, bus / pz, LOAD)
+
+
+def test_load_response_rejects_a_load_that_is_not_positive():
+    pz, bus = array_transfer(2.0e4, 30e-12, FREQ)
+    with pytest.raises(model_fit.FitError, match="must be positive"):
+        model_fit.load_response(FREQ, pz / bus, -LOAD)
+
+
+@pytest.mark.parametrize("alpha, c_bus", [(2.0e4, 30e-12), (8.0e4, 1.5e-12)])
+def test_array_response_known_answer(alpha, c_bus):
+    # a heavy bus (N = 10 with 30 dummies) and a light one (every unit on)
+    pz, bus = array_transfer(alpha, c_bus, FREQ)
+    fitted = model_fit.array_response(FREQ, pz, bus, C_UNIT, G_UNIT, LOAD)
+    assert fitted["alpha"] == approx(alpha, rel=1e-6)
+    assert fitted["c_bus"] == approx(c_bus, rel=1e-6)
+    assert fitted["series"] == approx(SERIES, rel=1e-9)
+    assert fitted["c_pz"] == approx(C_PZ, rel=1e-9)
+    assert fitted["misfit"] < 1e-6
+
+
+def test_array_response_tells_a_bus_twice_as_heavy():
+    pz, bus = array_transfer(2.0e4, 60e-12, FREQ)
+    fitted = model_fit.array_response(FREQ, pz, bus, C_UNIT, G_UNIT, LOAD)
+    assert fitted["c_bus"] == approx(60e-12, rel=1e-6)
+    assert fitted["alpha"] == approx(2.0e4, rel=1e-6)
+
+
+def test_array_response_reports_a_unit_it_cannot_follow():
+    # the units' zero at twice the frequency that the fit is told
+    pz, bus = array_transfer(2.0e4, 30e-12, FREQ, g_unit=2 * G_UNIT)
+    fitted = model_fit.array_response(FREQ, pz, bus, C_UNIT, G_UNIT, LOAD)
+    assert fitted["misfit"] > 0.05
 
 
 def test_array_response_rejects_a_swapped_sign():
-    freq = np.geomspace(1e5, 3e8, 36)
+    pz, bus = array_transfer(2.0e4, 30e-12, FREQ)
     with pytest.raises(model_fit.FitError, match="sign is swapped"):
-        model_fit.array_response(freq, -array_transfer(2.0e4, 3.0e-9, freq), C_UNIT, G_UNIT)
+        model_fit.array_response(FREQ, -pz, -bus, C_UNIT, G_UNIT, LOAD)
 
 
 def test_array_response_needs_points_in_its_band():
-    freq = np.geomspace(1e3, 1e5, 36)
+    freq = np.geomspace(1e3, 0.9e5, 36)
+    pz, bus = array_transfer(2.0e4, 30e-12, freq)
     with pytest.raises(model_fit.FitError, match="points between"):
-        model_fit.array_response(freq, array_transfer(2.0e4, 3.0e-9, freq), C_UNIT, G_UNIT)
+        model_fit.array_response(freq, pz, bus, C_UNIT, G_UNIT, LOAD)
 
 
-def test_array_response_rejects_a_garbled_value():
-    freq = np.geomspace(1e5, 3e8, 36)
-    transfer = array_transfer(2.0e4, 3.0e-9, freq)
-    transfer[10] = complex("nan")
+@pytest.mark.parametrize("record", [0, 1])
+def test_array_response_rejects_a_garbled_value(record):
+    transfers = list(array_transfer(2.0e4, 30e-12, FREQ))
+    transfers[record][10] = complex("nan")
     with pytest.raises(model_fit.FitError, match="not finite"):
-        model_fit.array_response(freq, transfer, C_UNIT, G_UNIT)
+        model_fit.array_response(FREQ, *transfers, C_UNIT, G_UNIT, LOAD)
 
 
 # servo and the whole fit
@@ -176,16 +220,23 @@ def blocks():
             "freq": np.array([1e6, 10e6]),
             "ac_current": 2j * math.pi * np.array([1e6, 10e6]) * C_UNIT}
     g_unit = 45e-9 / SLOPE * 0.7
-    s = 2j * math.pi * freq
-    transfer = 2e4 * (s * C_UNIT + g_unit) / (1 + s * 3e-9 + s * 2e4 * C_UNIT)
-    array = {"op": {"load_ohm": 2000.0}, "freq": freq, "transfer": transfer, "vgf_share": 0.3}
+
+    # N = 10 with 30 dummies of 1.1 pF, and every unit on
+    pz, bus = array_transfer(2e4, 1.5e-12 + 30 * 1.1e-12, freq, g_unit=g_unit)
+    pz_full, bus_full = array_transfer(8e4, 1.5e-12, freq, g_unit=g_unit)
+    full = {"op": {"load_ohm": LOAD}, "freq": freq, "transfer": pz_full, "bus": bus_full}
+    array = {"op": {"load_ohm": LOAD}, "freq": freq, "transfer": pz, "bus": bus,
+             "vgf_share": 0.3, "full": full}
     return core, unit, array, {"fc_mhz": 0.03}, {"enc_e": 384.0}
 
 
 def test_fit_recovers_the_array():
     parameters = model_fit.fit(*blocks(), temp_c=27.0, charge=50e-15, units=10)
     assert parameters["unit_share"] == approx(1.0, rel=1e-6)
-    assert parameters["pz_c_f"] == approx(1.5e-12, rel=1e-6)
+    assert parameters["series_ohm"] == approx(SERIES, rel=1e-9)
+    assert parameters["pz_c_f"] == approx(C_PZ, rel=1e-9)
+    assert parameters["bus_c_f"] == approx(1.5e-12, rel=1e-5)
+    assert parameters["dummy_c_f"] == approx(1.1e-12, rel=1e-6)
     assert parameters["slope_v"] == approx(SLOPE, rel=1e-9)
     assert parameters["enc_c"] == approx(384.0 * 1.602176634e-19, rel=1e-12)
 
@@ -195,6 +246,44 @@ def test_fit_rejects_a_missing_figure():
     del core["op"]["vgf_v"]
     with pytest.raises(model_fit.FitError, match="no figure vgf_v"):
         model_fit.fit(core, unit, array, servo, noise, temp_c=27.0, charge=50e-15, units=10)
+
+
+@pytest.mark.parametrize("record", ["bus", "full"])
+def test_fit_rejects_a_missing_array_record(record):
+    core, unit, array, servo, noise = blocks()
+    del array[record]
+    with pytest.raises(model_fit.FitError, match="no record"):
+        model_fit.fit(core, unit, array, servo, noise, temp_c=27.0, charge=50e-15, units=10)
+
+
+def test_fit_rejects_the_array_runs_swapped():
+    core, unit, array, servo, noise = blocks()
+    full = array.pop("full")
+    swapped = dict(full, vgf_share=array["vgf_share"], full=array)
+    with pytest.raises(model_fit.FitError, match="holds less"):
+        model_fit.fit(core, unit, swapped, servo, noise, temp_c=27.0, charge=50e-15, units=10)
+
+
+@pytest.mark.parametrize("spoiled", ["array", "full"])
+def test_fit_reports_the_worse_array_misfit(spoiled):
+    core, unit, array, servo, noise = blocks()
+    run = array if spoiled == "array" else array["full"]
+    run["transfer"] = run["transfer"].copy()
+    run["bus"] = run["bus"].copy()
+    run["transfer"][20] *= 1.03
+    run["bus"][20] *= 1.03
+    parameters = model_fit.fit(core, unit, array, servo, noise,
+                               temp_c=27.0, charge=50e-15, units=10)
+    g_unit = 45e-9 / SLOPE * 0.7
+    worse = model_fit.array_response(run["freq"], run["transfer"], run["bus"],
+                                     C_UNIT, g_unit, LOAD)["misfit"]
+    assert worse > 0.02
+    assert parameters["array_misfit"] == approx(worse, rel=1e-9)
+
+
+def test_fit_needs_units_left_off():
+    with pytest.raises(model_fit.FitError, match="below 40"):
+        model_fit.fit(*blocks(), temp_c=27.0, charge=50e-15, units=40)
 
 
 def test_fit_rejects_out_below_in():

@@ -319,6 +319,30 @@ def test_settle_worst_of_two(tmp_path, order):
     assert values["settle_us"] == approx(2 * math.log(225), rel=2e-3)
 
 
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_settle_after_each_edge(tmp_path, slow_first):
+    # Each piece falls from 20 mV to the 2 mV band in tau ln(10) after its edge
+    t = grid(120e-6, 10e-9)
+    taus = (4e-6, 2e-6) if slow_first else (2e-6, 4e-6)
+    v = np.full_like(t, 0.4)
+    for edge, tau, stop in ((10e-6, taus[0], 60e-6), (60e-6, taus[1], 120e-6)):
+        piece = (t > edge) & (t <= stop)
+        v[piece] += 0.02 * np.exp(-(t[piece] - edge) / tau)
+    path = write_wrdata(tmp_path / "so.dat", t, v)
+    values = figures(run_pulse("settle", "--file", path, "--tol", "2m", "--final-window", "5u",
+                               "--edge", "10u", "--edge", "60u"))
+    assert values["settle_us"] == approx(4 * math.log(10), rel=2e-3)
+
+
+def test_settle_edges_out_of_order_fail(tmp_path):
+    t = grid(120e-6, 10e-9)
+    path = write_wrdata(tmp_path / "so.dat", t, np.full_like(t, 0.4))
+    assert_failed(run_pulse("settle", "--file", path, "--tol", "2m",
+                            "--edge", "60u", "--edge", "10u"), "increasing")
+    assert_failed(run_pulse("settle", "--file", path, "--tol", "2m", "--edge", "130u"),
+                  "inside the record")
+
+
 def test_settle_still_moving_fails(tmp_path):
     t = grid(40e-6, 10e-9)
     good = write_wrdata(tmp_path / "good.dat", t, start_up(t, 1e-6, 0.6))

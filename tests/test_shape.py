@@ -25,13 +25,20 @@ def semi_gaussian(t, height, undershoot=0.0):
     return BASE + pulse + tail
 
 
-def write_pulses(tmp_path, gains, undershoots=None):
+def wrong_sign_step(t, depth):
+    # A dip of the given depth 2 ns after the charge, gone by 6 ns
+    return -depth * np.exp(-((t - T0 - 2e-9) / 1e-9) ** 2)
+
+
+def write_pulses(tmp_path, gains, undershoots=None, dips=None):
     t = grid(1.2e-6, 0.2e-9)
     arguments = []
     for index, (count, gain) in enumerate(gains.items()):
         undershoot = (undershoots or {}).get(count, 0.0)
+        height = gain * count * CHARGE
+        dip = (dips or {}).get(count, 0.0) * height
         path = write_wrdata(tmp_path / f"so_{count}.dat", t,
-                            semi_gaussian(t, gain * count * CHARGE, undershoot))
+                            semi_gaussian(t, height, undershoot) + wrong_sign_step(t, dip))
         arguments += ["--pulse", f"{path}:{count}"]
     return arguments
 
@@ -49,6 +56,7 @@ def test_shape_known_answer(tmp_path):
     assert values["unit_gain_mv_fc"] == approx(0.08, rel=1e-3)
     assert values["flatness_pct"] == approx(4.0, rel=1e-3)
     assert values["undershoot_pct"] == 0.0
+    assert values["wrong_sign_pct"] == 0.0
     # CR-RC^2 at 10 tau: (100 / 4) exp(-8) of the peak
     assert values["return_pct"] == approx(100 * 25 * math.exp(-8), rel=1e-2)
 
@@ -65,6 +73,26 @@ def test_shape_worst_in_both_orders(tmp_path):
     # peak, over a peak lowered by the same tail.
     assert forward["undershoot_pct"] == approx(0.5, rel=0.05)
     assert forward["flatness_pct"] > 0.1
+
+
+def test_shape_wrong_sign_step_in_both_orders(tmp_path):
+    # 3 % of the peak at N = 10 and 0.5 % at N = 40; the worst is 3 %
+    gains = {10: 8.0e10, 25: 8.0e10, 40: 8.0e10}
+    dips = {10: 0.03, 25: 0.0, 40: 0.005}
+    arguments = write_pulses(tmp_path, gains, dips=dips)
+    forward = figures(shape(*arguments))
+    pairs = [arguments[i:i + 2] for i in range(0, len(arguments), 2)]
+    backward = figures(shape(*[item for pair in reversed(pairs) for item in pair]))
+    # The pulse has already risen a little under the dip, so the expected
+    # depth is read from the same waveform sampled finely.
+    t = np.linspace(T0, T0 + 10e-9, 20001)
+    height = 8.0e10 * 10 * CHARGE
+    level = semi_gaussian(t, height) + wrong_sign_step(t, 0.03 * height) - BASE
+    expected = -100 * float(np.min(level)) / height
+    assert expected > 1.5
+    assert forward["wrong_sign_pct"] == approx(expected, rel=0.02)
+    assert backward["wrong_sign_pct"] == approx(forward["wrong_sign_pct"], rel=1e-9)
+    assert forward["undershoot_pct"] == 0.0
 
 
 def test_shape_flat_is_zero(tmp_path):

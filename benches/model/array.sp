@@ -21,6 +21,6 @@ op
 let load_ohm = v(pz) / i(vprobe)
 print load_ohm
 ac dec 10 100k 300meg
-wrdata array_ac.dat v(pz)
+wrdata array_ac.dat v(pz) v(xarray.bus)
 .endc
 .end
