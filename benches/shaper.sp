@@ -23,12 +23,13 @@ foreach units 10 25 40
   end
   wrdata so_{$units}.dat v(so)
 
-  * find sh_int's pole from the phase of s1 over the test current
-  * -j v(s1) is the integrator's 1/(w Cs) with the pole's lag alone, so the
-  * pole sits where its phase reaches -45 degrees.
+  * find sh_int's pole from s1 over the test current
+  * w |v(s1)| is flat at 1 / Cs above the baseline loop, so the pole sits
+  * where it has fallen by 3 dB from its level at 1 MHz.
   ac dec 40 1meg 1g
-  let lag = 180 / pi * cph(-j(v(xshaper.s1)))
-  meas ac pole_hz when lag=-45
+  let flat = mag(v(xshaper.s1)) * frequency
+  meas ac flat_1meg find flat at=1meg
+  meas ac pole_hz when flat={flat_1meg * 0.7071} fall=1
   let pole_n{$units}_ns = 1e9 / (2 * pi * pole_hz)
   print pole_n{$units}_ns
 end

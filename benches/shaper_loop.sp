@@ -63,6 +63,8 @@ iinject 0 a dc 0 ac {inject_i}
 .csparam sweep_start={sweep_start}
 .csparam sweep_stop={sweep_stop}
 
+* KLU is quicker here, and this deck runs no .noise
+.options klu
 .control
 set num_threads=1
 op
@@ -75,9 +77,9 @@ if idle_ma < 0.8 or idle_ma > 3
 end
 ac dec 40 $&sweep_start $&sweep_stop
 wrdata tian_v.dat v(a) v(b)
-alterparam inject_v=0
-alterparam inject_i=1
-reset
+* swap the injections in place, without a reset
+alter @vinject[acmag]=0
+alter @iinject[acmag]=1
 ac dec 40 $&sweep_start $&sweep_stop
 wrdata tian_i.dat i(vinject)
 .endc

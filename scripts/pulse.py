@@ -235,7 +235,7 @@ def settle_time(t, v, tol, final_window):
     # find the last exit from the band
     outside = np.flatnonzero(np.abs(v - settled) > tol)
     if outside.size == 0:
-        return 0.0, settled
+        return float(t[0]), settled
     index = int(outside[-1])
     edge = settled + math.copysign(tol, v[index] - settled)
     fraction = (edge - v[index]) / (v[index + 1] - v[index])

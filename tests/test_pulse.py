@@ -334,6 +334,22 @@ def test_settle_after_each_edge(tmp_path, slow_first):
     assert values["settle_us"] == approx(4 * math.log(10), rel=2e-3)
 
 
+def test_settle_piece_never_outside_is_zero(tmp_path):
+    # The second piece never leaves the band, so the worst is the first's
+    t = grid(120e-6, 10e-9)
+    v = np.full_like(t, 0.4)
+    piece = (t > 10e-6) & (t <= 60e-6)
+    v[piece] += 0.02 * np.exp(-(t[piece] - 10e-6) / 1e-6)
+    path = write_wrdata(tmp_path / "so.dat", t, v)
+    both = figures(run_pulse("settle", "--file", path, "--tol", "2m", "--edge", "10u",
+                             "--edge", "60u"))
+    assert both["settle_us"] == approx(math.log(10), rel=2e-3)
+    quiet = write_wrdata(tmp_path / "quiet.dat", t, np.full_like(t, 0.4))
+    none = figures(run_pulse("settle", "--file", quiet, "--tol", "2m", "--edge", "10u",
+                             "--edge", "60u"))
+    assert none["settle_us"] == 0.0
+
+
 def test_settle_edges_out_of_order_fail(tmp_path):
     t = grid(120e-6, 10e-9)
     path = write_wrdata(tmp_path / "so.dat", t, np.full_like(t, 0.4))

@@ -135,3 +135,31 @@ so's rest is the opamp's reference. It came first from 2.5 uA of a 1/1 um PMOS c
 ## Isolation resistor against the ringing at out
 
 Into 50 Ohm at N = 40 out overshot 8.4% (tt), because the follower drove N pF of unit capacitors behind about 58 Ohm. 200 Ohm of rppd between the units' switches and pz cut it to 2.3% at the worst corner and kept every locked row at tt. The whole run then showed the model agreement failing (36% and 61% peak error, and a negative fitted array resistance at two corners), because the model's array fit knows one pole at pz and not the resistor. The resistor was withdrawn. Into the shaper's input the overshoot is 2.4% without it, and the 50 Ohm case stays in signoff/pending until the model carries the resistor.
+
+## Second shaper
+
+The entries below come from the second shaper: the PET/CT gain in sh_int, the constant load and the isolation resistor on pz, and sh_shape rebuilt as a CR, one multiple-feedback section and a passive last pole.
+
+## Operating point latched by a floating dummy
+
+With the dummies in pz_switch, the front end's operating point at N = 25 and 40 landed at pz = 26 mV with sh_int's input off and s1 at vdd, and the shaper drew 155 uA instead of 417 uA. An on unit leaves its dummy capacitor on a node that only the off switch MD touches, so fifteen to thirty nodes had no DC path, and gmin stepping found the latched state that the baseline loop holds. Nodesets from a settled solution did not help. A 0.5/0.13 um NMOS (MDC) now clamps the dummy to vss while its unit is on, and the operating point converges at every N and in both modes.
+
+## The CR's input loads s1
+
+sh_shape takes s1 through RS (1.75 kOhm) into CIN (12.2 pF). Up to about 10 MHz s1 therefore sees most of CIN, against the less than 1 pF that sh_int's pole was planned for. The pole read from the shaper bench's AC run (w |v(s1)| down 3 dB from its level at 1 MHz) is 37 ns in PET and 73 ns in CT at tt, against about 13.5 and 20.6 ns with a 1 pF load. In PET the slow pole is taken into the shape (1.71 mV/fC, peaking 51.8 ns at code 3), but in CT it leaves a gain of 3.98 mV/fC against 6.4 to 9.6, a return of 16.5% at 250 ns and 3.4% of spread over N. The fix is a CR with a higher input impedance (RS several times larger and CIN smaller at the same time constant), which needs the multiple-feedback section sized again for its new source impedance and costs kT/C noise of the smaller CIN. It was not made.
+
+## Shaper noise at so
+
+The shaper's own noise at so was 77.6 uV (first sizing), 65.4 uV (second) and 80.5 uV (third) at tt in the block bench, against the 35 uV budgeted for sh_shape. The second sizing lowered the impedance of the CR and the section by 0.8 and raised M1's current from 50 to 70 uA, because resistor noise at so follows kT/C. Raising the impedance by 1.25 gave 75.5 uV. Degenerating the PMOS load with 800 Ohm gave 67.8 uV but took the INL at ss_cold to 1.8%. The third sizing raised the gain by 1.27 and cut M1 to 55 uA for the power row, which brought the noise back to 80.5 uV. The load MP and the input M1 alone give about 55 uV there, and RS, R3 and R2 each 25 to 35 uV, so the single-ended stage within about 100 uA does not reach 35 uV.
+
+## INL at ss_cold from the follower's headroom
+
+At 1.08 V and -10 C the first sizing of sh_shape gave 4.9% INL for steps up to 0.5 V. Node g must hold so's rest, the 0.32 V swing and the follower's Vgs at its 250 uA peak, which took the PMOS load out of saturation. M1 went from L = 0.2 to 0.45 um for a lower rest, the follower from 200/1 to 800/0.5 um, and CL from 12.7 to 10 pF (the least allowed) with RL raised to keep its pole. The INL at ss_cold is now 0.90% for a 0.40 V step at s1, which is full scale in the front end.
+
+## Undershoot at full scale
+
+In the block bench a 0.40 V step at s1 undershoots by 6.7% at tt and 5.8% at ss_cold, while a 0.2 V step undershoots by 0.01%. The fall at so needs more current than the follower's 29 uA sink and R3 give, so the follower cuts off. A 48 uA sink removes it but takes sh_shape to 120 uA, and a capacitor from vg to the sink's gate brought only 6.1%. A push-pull output stage is the fix. The shaper rows judge undershoot at 20 fC, where it does not show.
+
+## Narrow bias copies
+
+The shaper's bias was cut from four 10 uA branches to four 2.5 uA branches, with 1/1 um PMOS copies in sh_bias and one-finger diodes in the blocks, to save 36 uW. The narrow devices delivered about 30% less than their width ratio, vhold rose by 70 mV and sh_int's input current fell. The change was reverted.
