@@ -56,15 +56,14 @@ xsoload so 0 so_load
 vinject b a dc 0 ac {inject_v}
 iinject 0 a dc 0 ac {inject_i}
 
-* sweep around each loop's crossover only: about 12 kHz for the baseline
-* loop, 2 to 70 MHz for the others
-.param sweep_start={loop_used > 1.5 && loop_used < 2.5 ? 10 : 10k}
+* sweep around each loop's crossover: about 12 kHz for the baseline loop,
+* 2 to 70 MHz for the amplifier of sh_shape; sh_int's loop gain rises
+* through 1 at low frequency, so its sweep starts low too
+.param sweep_start={loop_used > 2.5 ? 10k : 10}
 .param sweep_stop={loop_used > 1.5 && loop_used < 2.5 ? 10meg : 1g}
 .csparam sweep_start={sweep_start}
 .csparam sweep_stop={sweep_stop}
 
-* KLU is quicker here, and this deck runs no .noise
-.options klu
 .control
 set num_threads=1
 op

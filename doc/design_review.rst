@@ -522,3 +522,103 @@ The faults shown, and what was done:
      - Code 3 is the untrimmed code.
      - shaper at every corner
      - see the README
+
+Review of the first shaper and the second architecture
+------------------------------------------------------
+
+The first shaper was read as netlists and waveforms, and one reviewer with no
+part in the revised plan worked its cases by hand before the second shaper was
+sized. Each finding below has the run that covers it. The last column gives
+what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
+(schematic shaper, extracted core), or the run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - 43
+     - sh_int's pole grows with N and cannot be made small within the
+       power.
+     - fatal as first revised
+     - Every off unit puts a 1.05 pF dummy on the units' bus, clamped to
+       vss while its unit is on; sh_int's pole is a fixed pole of the
+       shape.
+     - shaper prints the pole at N = 10, 25 and 40, both modes, every
+       corner
+     - flat over N (37.4 to 37.7 ns at tt), but 37 ns in PET and 73 ns in
+       CT, because CIN loads s1 (doc/failures.md); CT rows missed
+   * - 44
+     - 35 uV of shaper noise at so does not fit 0.45 mW.
+     - serious
+     - The noise is budgeted by block, CL is 10 pF, and the N = 25 share
+       row stands at 14%.
+     - chain_noise at N = 10, 25 and 40, both modes, grouped by block
+     - 80 uV at so (sh_shape 72, sh_int 34); missed, pending
+   * - 45
+     - s1 falls for a charge, so a non-inverting chain gives a negative
+       pulse; a gain of 3.6 overshoots the gain row.
+     - serious
+     - sh_shape has exactly one inverting stage (M1) with a gain that
+       brings 1.95 mV/fC at N = 25 in PET at tt in a trial run; a peak
+       below the rest fails the shaper bench.
+     - shaper (positive_pulse), headroom prints so's highest level
+     - so rises in both modes at every corner; PET gain 1.41 to 1.71
+       mV/fC, missed below tt
+   * - 46
+     - Switching Cs raises the baseline loop's crossover four times in CT;
+       a free plate on vss moves s1 by 0.59 V at a change of mode.
+     - serious
+     - The switched 6 pF joins s1 through a transmission gate, its free
+       plate held on vhold in CT; a quarter of the OTA's tail is steered
+       into a dummy pair in CT, so the OTA's diode poles stay put.
+     - shaper_loop and shaper_loop_ct (baseline loop both modes),
+       mode_change at ss_cold and ff_hot
+     - baseline loop at least 70.4 deg; so back within 2 mV in 0.08 us;
+       3 of 32 CT loop runs find no operating point (pending)
+   * - 47
+     - CI took 170 CPU-minutes; so_rest ran nine operating points a
+       mismatch sample.
+     - minor
+     - so_rest_sample runs one operating point a sample; the transient
+       decks use KLU; the README has each bench's CPU time.
+     - the README's CPU table, the timed whole run
+     - 172 CPU-minutes for gercap.toml; over the 120 budgeted, pending
+   * - 48
+     - Every pulse starts with a wrong-sign step of up to 4.3%, which the
+       undershoot figure did not see.
+     - serious
+     - sh_shape has no path that carries the step ahead of its amplifier
+       (0.06% in its block bench); a row of at most 1%.
+     - shaper prints wrong_sign_pct, both modes, every corner
+     - 2.4% at tt and 3.2% at ss_hot in PET, from s1 itself while sh_int's
+       loop catches the step; missed, pending
+   * - 49
+     - chain_noise and so_rest took their operating point from the
+       transient fallback.
+     - serious
+     - The dummy clamp removed thirty floating nodes; the front end's
+       nodesets hold the shaper's levels.
+     - signoff notes on chain_noise and so_rest
+     - no fallback note on those benches; the 3 CT loop runs above did
+       not converge
+   * - 50
+     - In CT at ss_cold so rested at 0.29 V and the pulse went negative.
+     - serious
+     - The mode gain moved into sh_int, and so rests at M1's Vgs whatever
+       the mode.
+     - shaper, so_rest and shaper_inl_ct at ss_cold in CT
+     - so rests at 0.30 V in both modes at ss_cold, every CT pulse is
+       positive; so_rest_spread 0 mV
+   * - 51
+     - Into 50 Ohm at N = 40 out overshot 10.0% at ff_hot.
+     - serious
+     - The model's array fit carries the bus resistor and the dummies, and
+       200 Ohm of rppd went back between the bus and pz.
+     - overshoot at every corner and load, model_agreement at every corner
+     - overshoot at most 2.3%; model agreement at most 2.15%

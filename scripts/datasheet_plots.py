@@ -348,7 +348,37 @@ def plot_startup(runs, out):
     save(figure, out / "datasheet_startup.png", "Start-up of out and pz")
 
 
+def plot_shaped_pulses(runs, out):
+    selected = find_runs(runs, "shaper", "tt", order="mode")
+    options = post_arguments("shaper")
+    figure, panels = plt.subplots(1, 2, figsize=(FIGURE_SIZE[0] * 1.5, FIGURE_SIZE[1]),
+                                  layout="constrained", sharey=False)
+    if len(selected) != 2:
+        raise PlotError(f"shaper: expected a PET and a CT run at tt, found {len(selected)}")
+
+    # draw so above its rest for each N, one panel a mode
+    for axes, run in zip(panels, selected):
+        for name, units in options.pulse:
+            time, level = read_trace(run, name)
+            result = pulse.shaped_pulse(time, level, options.t0, options.after)
+            axes.plot((time - options.t0) * 1e9, (level - result["baseline"]) * 1e3,
+                      label=f"N = {units}: {result['amplitude'] * 1e3:.1f} mV at "
+                            f"{result['peaking'] * 1e9:.1f} ns")
+        mode = "CT" if run.parameters["mode"] > 0.5 else "PET"
+        axes.axhline(0, color="0.6", linewidth=0.8)
+        axes.set_xlim(-20, options.after * 1e9 + 50)
+        axes.set_xlabel("Time after the charge step (ns)")
+        axes.set_ylabel("so above its rest (mV)")
+        axes.set_title(f"{mode}, {options.charge * 1e15:g} fC, trim code 3", fontsize=11)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=9)
+    figure.suptitle(f"Shaped pulses at so ({common_label(selected)})", fontsize=11)
+    run_note(figure, "shaper")
+    save(figure, out / "datasheet_shaped_pulses.png", "Shaped pulses against N in PET and CT")
+
+
 PLOTS = {
+    "shaped_pulses": plot_shaped_pulses,
     "pz_pulse": plot_pz_pulse,
     "enc": plot_enc,
     "inl": plot_inl,

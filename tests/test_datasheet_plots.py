@@ -110,3 +110,8 @@ def test_garbled_parameter_fails(tmp_path):
 def test_failed_curve_sets_the_exit_code(tmp_path, capsys):
     assert datasheet_plots.main(["--runs", str(tmp_path), "--out", str(tmp_path), "loop_gain"]) == 1
     assert "no run of bench loop" in capsys.readouterr().err
+
+
+def test_shaped_pulses_need_both_modes(tmp_path):
+    with pytest.raises(datasheet_plots.PlotError, match="no run of bench shaper"):
+        datasheet_plots.plot_shaped_pulses(tmp_path, tmp_path)

@@ -28,32 +28,32 @@ The units run saturated, so the pz level does not matter as long as it stays bel
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (35 CPU-minutes with its planted faults, 4.9 minutes on 8 cores). csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. The model agreement row compares the real-number model with the transistors, and the decoder's rows come from its Icarus testbench through the model and from its routed layout. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
+Every worst-case figure below comes from one `signoff run signoff/gercap.toml` of the second shaper's design (172 CPU-minutes with its planted faults and the shaper's benches, 25 minutes on 8 cores), and the tt figures from `signoff sim` runs of the same netlists. The dummies and the 200 Ohm isolation resistor on the units' bus are in every run. csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. The model agreement row compares the real-number model with the transistors, and the decoder's rows come from its Icarus testbench through the model and from its routed layout. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
 
 | Row | Bench | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|---|
 | ENC estimate, CR-RC 50 ns | noise | at most 650 e- (stretch 450) | 384 e- | 442 e- | ss_hot | extracted core |
-| INL, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.05% | 0.49% | ss_cold, N = 10 | extracted core |
+| INL, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.11% | 0.54% | ss_cold, N = 10 | extracted core |
 | INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.11% | 0.75% | ss_cold, N = 40 | extracted core |
-| Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.4 ns | 6.9 ns | ss_hot | extracted core |
-| Loop phase margin, 2 to 8 pF | loop | at least 55 deg | 95 deg | 92 deg | ff_hot, 2 pF | schematic |
-| pz residual at 1 us, 10 to 60 nA | residual | at most 3% | 0.60% | 0.79% | ss_cold, 60 nA, N = 40 | extracted core |
-| pz residual, 20 mismatch samples | residual | at most 3% | 0.73% | 0.73% | tt, 60 nA, N = 40 | extracted core |
+| Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.4 ns | 6.8 ns | ss_hot | extracted core |
+| Loop phase margin, 2 to 8 pF | loop | at least 55 deg | 79 deg | 76.7 deg | ff_hot, 2 pF, N = 10 | schematic |
+| pz residual at 1 us, 10 to 60 nA | residual | at most 3% | 0.66% | 0.89% | ss_cold, 60 nA, N = 40 | extracted core |
+| pz residual, 20 mismatch samples | residual | at most 3% | 0.80% | 0.80% | tt, 60 nA, N = 40 | extracted core |
 | Power with ibias | power | at most 2.2 mW | 1.70 mW | | | extracted core |
-| Charge over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.94 | ff_hot, N = 10 | extracted core |
+| Charge over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.937 | ff_hot, N = 10 | extracted core |
 | Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg | tt, 10 nA | extracted core |
 | Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us | ss_hot, 10 nA | extracted core |
-| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.5% | 1.5% | tt | model and extracted core |
+| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.4% | 2.15% | ff_hot | model and extracted core |
 | Decoder testbench through the model: failures, unknown outputs | logic | 0 | 0, 0 | | | RTL and model |
 | Decoder setup and hold slack, 5% derate | flow | at least 0 ns | 4.55 ns, 4.20 ns | | slow, fast | routed decoder |
 | Decoder routing violations | flow | 0 | 0 | | | routed decoder |
-| Loop phase margin, pz into 50 Ohm, N = 40 | loop_low_load | at least 55 deg | 71 deg | 68 deg | ff_hot, 2 pF | schematic |
-| Rise, pz into 50 Ohm, N = 40 | rise_low_load | at most 15 ns | 7.8 ns | 10.3 ns | ss_hot | extracted core |
-| INL, pz into 50 Ohm, N = 40 | inl_low_load | at most 2% | 0.51% | 0.73% | ff_hot | extracted core |
-| Shaped peak over N Q, pz into 50 Ohm | channel_low_load | 0.85 to 1.1 | 0.93 | 0.90 | ff_hot, N = 10 | extracted core |
+| Loop phase margin, pz into 50 Ohm, N = 40 | loop_low_load | at least 55 deg | 93 deg | 91.7 deg | ff_hot, 8 pF | schematic |
+| Rise, pz into 50 Ohm, N = 40 | rise_low_load | at most 15 ns | 7.0 ns | 9.2 ns | ss_hot | extracted core |
+| INL, pz into 50 Ohm, N = 40 | inl_low_load | at most 2% | 0.14% | 0.60% | ss_cold | extracted core |
+| Shaped peak over N Q, pz into 50 Ohm | channel_low_load | 0.85 to 1.1 | 0.91 | 0.877 | ss_cold, N = 10 | extracted core |
 | Servo phase margin, N = 40 | servo_n40 | at least 55 deg | 73 deg | 73 deg | tt, 10 nA | extracted core |
 | Spread of out before the channel's pulse | channel, channel_low_load | at most 2 mV | 0.009 mV | 0.36 mV | ss_hot, N = 40 | extracted core |
-| Charge over N Q, 20 mismatch samples | gain | 0.85 to 1.1 | 0.957 to 1.017 | | tt, N = 10 and 40 | extracted core |
+| Charge over N Q, 20 mismatch samples | gain | 0.85 to 1.1 | 0.955 to 1.016 | | tt, N = 10 and 40 | extracted core |
 | Mf's drop held by the servo, 20 mismatch samples | servo | 30 to 60 mV | 35.5 to 53.7 mV | | tt, 10 and 60 nA | extracted core |
 
 The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and divided by the peak of the shaped response to a unit charge, which is taken from the complex transimpedance. That peak reads 3% below the charge gain at the shaper's centre frequency, which the first estimate used, and it put ss_hot at 454 e-, over the 450 e- stretch row. M2 now runs at half its former current density (140/1 um) with 150 Ohm of rppd in its source, and its bias diode MP2 has 10.5 kOhm in its own. The degeneration lowers M2's noise current and brought ss_hot to 442 e- on the extracted core.
@@ -84,47 +84,56 @@ The decoder goes through the stock OpenROAD-flow-scripts on ihp-sg13g2 by one sc
 
 ## Front end with the shaper
 
-gercap_frontend joins gercap_channel and gercap_shaper. The shaper takes the pz current into a charge integrator and shapes it into a unipolar pulse at so for a comparator outside this IP.
+gercap_frontend joins gercap_channel and gercap_shaper. The shaper integrates the pz current and shapes it into a unipolar pulse at so for a comparator outside this IP.
 
 ```
- gercap_channel ... pz ──► sh_int ── s1 ──► sh_shape ─────────────────────────── so ──► comparator (200 fF)
-                       │   virtual ground,  Rp1, 4 input units (mode), opamp with
-                       │   Cs = 8 pF        RF || CF, trim bank tp[2:0] on node b1
-                       └── sh_baseline: sink to vss, slow loop holds s1 at vdd - 0.30 V
+ gercap_channel ... out ──[N x (mf_unit + pz_switch)]── bus ──[200 Ohm]── pz ──► sh_int ── s1 ──► sh_shape ──────────────── so ──► comparator (200 fF)
+                       off units put a 1 pF dummy on the bus   │           Cs 8 pF PET,    RS, CIN, one multiple-feedback
+                                                               │           2 pF CT         section (M1, MF), RL into CL 10 pF
+                                                               └── sh_baseline: sink to vss, slow loop holds s1 at vhold
  sh_bias ◄── gate on ibias (10 uA copies into sh_int, sh_baseline and sh_shape)
 ```
 
 | Port | Block | Direction | Range | Function |
 |---|---|---|---|---|
-| so | gercap_shaper, gercap_frontend | analog out | rest about vdd/3 (0.40 V at 1.2 V) | shaped output, rises for a charge; 200 fF load |
-| tp[2:0] | gercap_shaper, gercap_frontend | static digital in | 0 or vdd | peaking-time trim, code 3 untrimmed, about 9% of the first pole a step |
-| mode | gercap_shaper, gercap_frontend | static digital in | 0 or vdd | 0 is PET gain (2 mV/fC at N = 25), 1 is CT gain (four times) |
+| so | gercap_shaper, gercap_frontend | analog out | rest 0.22 V at tt (0.13 to 0.30 V over the corners) | shaped output, rises for a charge; 200 fF load |
+| tp[2:0] | gercap_shaper, gercap_frontend | static digital in | 0 or vdd | peaking-time trim, code 3 untrimmed, 7% of every shaping capacitor a step |
+| mode | gercap_shaper, gercap_frontend | static digital in | 0 or vdd | 0 is PET gain (Cs = 8 pF), 1 is CT gain (Cs = 2 pF, four times PET) |
 | ibias | gercap_shaper | analog in | the channel's ibias net | only gates hang on it; the shaper mirrors its 10 uA |
 
-sh_int is a single-ended integrator. Its NMOS input (1600/1 um, 0.18 mA in weak inversion) sits at pz, so pz rests at its Vgs, at least 146 mV below out at every corner, and the units stay saturated. A bleed carries most of the input current, so the cascoded output branch runs at 40 uA and s1 can rest high. sh_baseline sinks the units' DC (0.14 to 3.1 uA) from pz to vss. A nanoamp OTA with its zero in its own load drives a degenerated PMOS transconductor whose current, less a 2 uA offset, is mirrored into the sink, so the loop's speed hardly follows the current (5.9 to 10.3 kHz). sh_shape takes s1 through Rp1 into node b1, which carries four 1 pF input units and the 3-bit trim bank. The units feed the opamp's virtual ground, with RF in parallel with CF as feedback. In PET the back plates of three units are switched to vss, in CT to the virtual ground, so node b1 always sees four units and the gain steps by four while the first pole stays put. so rests at a third of vdd, set by a divider at the opamp's other input, and s1 reaches so only through capacitors, so so's rest does not follow N, the dark current or the mode. The opamp gets 0.65 pF more Miller capacitance in PET, where its feedback factor is three times CT's.
+Every switched unit's pz_switch connects a 1.05 pF dummy from the units' bus to vss while its unit is off, so the bus carries the capacitance of 40 units at every N, and a small NMOS clamps the dummy to vss while its unit is on. 200 Ohm of rppd between the bus and pz isolates the follower from a low-impedance load. sh_int is a single-ended integrator whose NMOS input (1600/1 um, 0.18 mA in weak inversion) sits at pz. Its feedback is a fixed 2 pF and three 2 pF units on node k, which a transmission gate joins to s1 in PET. In CT the gate is open and k is held on vhold, the baseline loop's reference, so a change of mode moves s1 by a few millivolts. sh_baseline sinks the units' DC (0.14 to 3.1 uA) from pz to vss through a nanoamp OTA with its zero in its own load. In CT a quarter of the OTA's tail is steered into a dummy pair, so the loop gain drops by four while the OTA's diodes keep their current and their poles. sh_shape takes s1 through RS (1.75 kOhm) into CIN (12.2 pF), which feeds one multiple-feedback section around M1 (240/0.45 um, 55 uA in weak inversion) with a cascode, a PMOS load and an NMOS follower. RL (419 Ohm) into CL (10 pF) is the last pole at so. so rests at M1's Vgs and sees s1 only through capacitors, so its rest does not follow N, the dark current or the mode. Each of CIN, C4, C5 and CL is a fixed 79% part and three binary bits of 7, 14 and 28%.
 
 ### Results of the shaper
 
-The figures come from `signoff sim` runs of each bench on the committed design (schematic netlists of every shaper cell, extracted csa_core and mf_unit, estimated wire loads on s1 and so). The rows are the design's own, never locked. A row that is missed stands in signoff/pending with its best figure.
+Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed before the last bench fixes (172 CPU-minutes, 25 minutes on 8 cores), with the extracted csa_core and mf_unit and the schematic of every other cell, estimated wire loads on s1 and so. The shaper's block figures (noise of sh_shape alone, full-scale undershoot) come from its block bench outside CI. The rows are the design's own, never locked. Every row that is missed stands in signoff/pending with its best figure.
 
-| Row | Bench | Limit | tt | Worst | Netlist |
+| Row | Bench | Limit | tt | Worst | Met |
 |---|---|---|---|---|---|
-| Peaking at code 3, PET / CT | shaper | 37.5 to 62.5 ns | 48.3 / 58.2 ns | 69.5 ns at ss_hot PET (missed) | schematic shaper, extracted core |
-| Peak over N Q, N = 10 to 40 | shaper | at most 2% | 31.8% | missed at every corner | same |
-| Gain at N = 25, PET / CT | shaper | 1.6 to 2.4 / 6.4 to 9.6 mV/fC | 2.03 / 7.59 | see pending | same |
-| Undershoot, return 250 ns after the charge | shaper | at most 1%, 1% | 0%, 2.7% | return missed | same |
-| Peaking with the searched code | trim | 47.5 to 52.5 ns | 50.2 ns (code 6, PET) | see pending | same |
-| INL at so, PET 5 to 100 fC, N = 40 | shaper_inl_pet | at most 1% | 0.32% | | same |
-| Chain ENC at so, N = 10, PET | chain_noise | at most 370 e- tt, 430 e- | 2674 e- | 4526 e- at ss_cold in CT (missed) | same |
-| Shaper's share of the noise power, N = 10 | chain_noise | at most 10% | 84 to 99% | missed | same |
-| Rest of so over N, dark current and mode | so_rest | at most 5 mV | 0.001 mV | | same |
-| pz below out, 100 fC at N = 40, 60 nA | headroom | at least 120 mV | 152 mV | 146 mV at ss_cold | same |
-| Lowest s1, same pulse | headroom | at least 150 mV | 359 mV | 303 mV at ss_cold | same |
-| Every shaper loop | shaper_loop | at least 60 deg | 61 deg and more | see pending | schematic |
-| Front end / shaper power | frontend_power | 2.2 / 0.45 mW | 2.14 / 0.444 mW | | same |
-| Overshoot at out, 50 fC, N = 40 into the shaper / 50 Ohm | overshoot | at most 5% | 2.4% / 8.4% | 50 Ohm missed | same |
+| Peaking at code 3, PET / CT | shaper | 37.5 to 62.5 ns | 51.8 / 51.8 ns | 65.4 ns at ss_hot PET | no |
+| Peaking with the searched code | trim | 47.5 to 52.5 ns | 49.5 / 49.3 ns (code 2) | 56.8 ns at ss_hot PET (code 0) | no |
+| Peak over N Q, N = 10 to 40 | shaper | at most 2% | 0.3% PET | 6.5% at ff_hot CT | no |
+| Gain at N = 25, PET | shaper | 1.6 to 2.4 mV/fC | 1.71 | 1.41 at ss_hot | tt only |
+| Gain at N = 25, CT | shaper | 6.4 to 9.6 mV/fC | 3.98 | 3.09 at ss_hot | no |
+| Wrong-sign step before the peak | shaper | at most 1% | 2.4% PET, 0.5% CT | 3.2% at ss_hot PET | no |
+| Undershoot | shaper | at most 1% | 0% | 0% | yes |
+| so 250 ns after the charge | shaper | at most 1% | 2.5% PET, 16.5% CT | 31% at ss_hot CT | no |
+| INL at so, PET 5 to 100 fC / CT 1 to 20 fC | shaper_inl_pet, shaper_inl_ct | at most 1% | 0.81% / 0.70% (N = 40) | 1.57% / 1.49% at ff_hot | no |
+| Chain ENC, N = 10 | chain_noise | 370 e- tt, 430 e- | 855 e- PET, 633 e- CT | 1096 e- at ss_hot PET | no |
+| Chain ENC, N = 25 and 40 | chain_noise | 370 e- tt, 430 e- | 475 / 407 e- PET, 434 / 401 e- CT | 584 e- at ss_hot, N = 25 PET | no |
+| Shaper's own noise at so, PET | chain_noise | at most 45 uV | 80.4 uV (sh_shape 72, sh_int 34) | | no |
+| Shaper's share of the noise power, N = 25 / N = 10 | chain_noise | 14% / 10% | 38% / 73% PET | 44% / 77% at ss_hot | no |
+| Rest of so over N, dark current and mode | so_rest | at most 5 mV | 0 mV | 0 mV | yes |
+| Rest of so under mismatch, sigma | so_rest_sample | at most 3 mV | 1.21 mV | | yes |
+| so back to its rest after a change of mode | mode_change | at most 50 us | | 0.08 us (ss_cold, ff_hot) | yes |
+| pz below out, full scale at N = 40, 60 nA | headroom | at least 120 mV | 154 mV | 146 mV at ss_cold | yes |
+| Lowest s1, same pulses | headroom | at least 150 mV | 347 mV | 305 mV at ss_cold | yes |
+| Loops of the shaper, PET | shaper_loop | at least 60 deg | | 64.0 deg (sh_shape's amplifier, ss_hot) | yes |
+| Loops of sh_int and the baseline in CT | shaper_loop | at least 60 deg | | 70.4 deg where the operating point converged | no (3 of 32 runs without one) |
+| Front end / shaper power | frontend_power | 2.2 / 0.45 mW | 2.16 / 0.465 mW | | front end only |
+| Overshoot at out, 50 fC, N = 10 and 40, every pz load | overshoot | at most 5% | 1.7% | 2.3% at ff_hot into 50 Ohm | yes |
+| Gain spread under mismatch (stretch) | shaper_gain | sigma/mean at most 1% | 0.92% | | yes |
 
-The chain's noise is dominated by the opamp of sh_shape. Its input pair reaches so times the stage's noise gain (about 6 in PET), and one electron at N = 10 is only 0.19 uV at s1, because every node must carry 100 fC at N = 40. doc/design_review.rst (findings 37 and 38) and doc/failures.md give the analysis. The peak's spread over N comes from sh_int's closed-loop time constant, about Cpz/gm, which grows with the units' capacitance on pz. A 200 Ohm resistor between the units and pz brought the overshoot into 50 Ohm from 8.4% to 2.3%, but the model's array fit has no place for it (the model agreement fell apart), so it was withdrawn and the 50 Ohm case stays open.
+sh_int's pole, read from the shaper bench's AC run at N = 10, 25 and 40, is 37 ns in PET and 73 ns in CT at tt and does not move with N (37.4 to 37.7 ns), because the bus carries 40 units at every N. It is slower than planned because CIN loads s1 through only 1.75 kOhm: up to about 10 MHz s1 sees most of its 12 pF. In PET the pole is taken into the shape. In CT it costs the gain, the return and the flatness. The fix, a CR of higher input impedance with the section sized again, is described in doc/failures.md with the three sizings of sh_shape, whose own noise stayed between 65 and 81 uV at so against the 35 uV budgeted. The trim codes that the trim search picked are 2 at tt, 0 at ss_cold and ss_hot, 4 (PET) and 5 (CT) at ff_hot. At the slow corners code 0, the shortest, still peaks at 52.4 ns (ss_cold) and 56.8 ns (ss_hot) in PET, because the trim scales only sh_shape's capacitors.
 
 ## Layout of the core
 
@@ -147,7 +156,7 @@ signoff/gercap.toml simulates every channel row on the extracted csa_core and mf
 
 ## Using it
 
-You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN: every locked row is met, and the shaper's rows that are not met, the overshoot into 50 Ohm and the parts not built yet (power-down, wake-up, channel_ctrl, the model to so) stand in signoff/pending with their best figures.
+You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN: every locked row is met, and the shaper's rows that are not met, the CI budget and the parts not built yet (power-down, wake-up, channel_ctrl, the model to so, the shaper's crossing runs) stand in signoff/pending with their best figures. CI prints that list.
 
 Run the channel at the typical corner and print its main figures:
 
@@ -159,7 +168,6 @@ Pass the tests (pytest on the measurement scripts, then `signoff run` on each co
 
 `make datasheet` runs the benches behind the datasheet's curves and operating points at tt and ss_cold and redraws the PNGs in doc/, `make records` writes the model records, `make flow` places and routes the decoder, and `make tb` netlists the channel's testbench schematic. `make netlists` writes the leaf netlists from the xschem schematics in cells/ into build/xschem/, `make layout` draws csa_core and mf_unit into build/layout/, and `make logic` compiles the decoder for d_cosim. `make picture` renders the core's layout into doc/csa_core_layout.png, and `make crossings` writes doc/crossings.md. `signoff sim signoff/gercap.toml BENCH --corner tt` runs one bench at one corner.
 
-The shaper's benches raised a whole `signoff run signoff/gercap.toml` to 110 CPU-minutes (16.7 minutes on 8 cores, measured with `time` before the last changes), above the 60 CPU-minutes that keep CI near 30 minutes on a 2-core machine. The shaper deck (three transients a mode and corner, about 50 s), the linearity decks (five transients, about 45 s) and the rest level under 20 mismatch samples (nine operating points a sample) take most of it.
 
 ## Design files
 
@@ -199,8 +207,19 @@ CPU time of the runs of each bench at the typical corner, measured with `signoff
 | channel | supply ramp, transient 41.1 us with the decoder | 3 | 36.1 s |
 | startup | supply ramp, transient 100 us with the decoder | 2 | 17.4 s |
 | loop_low_load, rise_low_load, inl_low_load, channel_low_load | as above, pz into 50 Ohm | 3, 1, 1, 3 | 2.9, 8.9, 20.2, 31.3 s |
-| model | five block runs, the model in Icarus and the whole channel | 1 | 28 s |
+| model | six block runs (the array at N = 10 and 40), the model in Icarus and the whole channel | 1 | not timed alone |
+| shaper | three transients 1.2 us and three AC runs, N = 10, 25, 40 | 2 (PET, CT) | 98 s |
+| chain_noise | .noise and a 400 ns transient at so | 6 | 42 s |
+| shaper_inl_pet, shaper_inl_ct | five transients from the operating point | 2 and 2 | 61 s, 67 s |
+| trim | trim search, two or three front-end transients | 2 | 27 s |
+| headroom | full-scale transient 2 us | 2 | 28 s |
+| so_rest | nine operating points | 1 | 98 s |
+| so_rest_sample | one operating point | 20 mismatch samples | 12 s |
+| mode_change | transient 130 us, mode toggled twice | 1 (ss_cold and ff_hot only) | 68 s |
+| frontend_startup | supply ramp, transient 100 us with the decoder | 2 | 24 s |
+| overshoot | transient from the operating point | 6 | 9 s |
+| shaper_loop | operating point and two AC runs | 20 | 25 s |
 | logic | Icarus, all 64 codes up and down through the model | 1 | 6.8 s |
 | flow | OpenROAD flow of the decoder and OpenSTA at two corners | 1 | 53 s |
 
-A whole `signoff run signoff/gercap.toml`, with its three planted faults, took 34.6 CPU-minutes (4.9 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes, within the 60 CPU-minutes that keep CI near 30 minutes on a 2-core machine.
+The shaper's figures were timed at tt with `signoff sim` on this machine (8 cores, one ngspice thread a run). A whole `signoff run signoff/gercap.toml` with its five planted faults took 172 CPU-minutes (25 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes. That is over the 120 CPU-minutes budgeted for all of CI, so the budget stands in signoff/pending. shaper_loop (about 33 CPU-minutes), chain_noise (17) and the two linearity benches (17) cost the most. The transient and operating-point decks of the shaper now use KLU, which shortens the front end's operating point from about 8 to 5 s. The AC and noise decks keep the default solver, because KLU broke .noise and gave a different AC answer in CT.

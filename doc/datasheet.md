@@ -89,6 +89,41 @@ After the supply ramp, out and pz are within 2 mV of their final levels at 22.9 
 
 csa_core is 6209 um2 with one mf_unit of 883 um2. DRC finds no error and LVS matches in `signoff run signoff/csa_core.toml`.
 
+## Front end with the shaper
+
+gercap_frontend adds gercap_shaper behind pz: sh_int integrates the pz current on 8 pF in PET or 2 pF in CT, sh_baseline sinks the units' DC and holds s1's rest, and sh_shape shapes s1 into a unipolar pulse at so for a comparator (200 fF). The shaper is a first cut on the schematic, and several of its own rows are missed. The README lists every row with its best figure, and the causes are in doc/failures.md.
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| so | analog out | rest 0.22 V at tt, 0.13 to 0.30 V over the corners | shaped output, rises for a charge |
+| tp[2:0] | static digital in | 0 or vdd | peaking trim, 7% of every shaping capacitor a step, code 3 untrimmed |
+| mode | static digital in | 0 or vdd | 0 is PET (Cs = 8 pF), 1 is CT (Cs = 2 pF) |
+
+![Shaped pulses at so](datasheet_shaped_pulses.png)
+
+The pulses come from `signoff sim signoff/gercap.toml shaper --corner tt --samples 0` (schematic shaper, extracted core). In PET the peak follows N within 0.3% and peaks 51.8 ns after the charge. In CT sh_int's slower pole (73 ns at tt) leaves a long tail and a gain of 3.98 mV/fC at N = 25, below the 6.4 mV/fC asked.
+
+The trim search (bench trim, whole sign-off run) picked these codes for 50 ns at N = 25:
+
+| Corner | PET code, peaking | CT code, peaking | Untrimmed (code 3), PET |
+|---|---|---|---|
+| tt | 2, 49.5 ns | 2, 49.3 ns | 51.8 ns |
+| ss_cold | 0, 52.4 ns | 0, 51.8 ns | 60.7 ns |
+| ss_hot | 0, 56.8 ns | 0, 54.6 ns | 65.4 ns |
+| ff_hot | 4, 49.7 ns | 5, 50.8 ns | 47.8 ns |
+
+At the slow corners even code 0 stays above 52.5 ns, because the trim scales only sh_shape's capacitors and not sh_int's pole.
+
+Chain ENC at so (.noise at so integrated from 1 kHz to 10 GHz and divided by the peak for 5 fC, an estimate, APD 3.7 pF with 35 nA), from the whole sign-off run:
+
+| N | PET at tt | CT at tt | Worst over the corners |
+|---|---|---|---|
+| 10 | 855 e- | 633 e- | 1096 e- (ss_hot, PET) |
+| 25 | 475 e- | 434 e- | 584 e- (ss_hot, PET) |
+| 40 | 407 e- | 401 e- | 489 e- (ss_hot, PET) |
+
+The shaper's own devices give 80 uV rms at so in PET at tt (sh_shape 72 uV, sh_int 34 uV), against the 45 uV budgeted, so the chain stays above the CSA's own 343 e- at every N. The power of the front end is 2.16 mW at tt, of which the shaper takes 0.465 mW.
+
 ## Operating points
 
 doc/op_points.md gives the operating point of every device of the amplifier, the follower, Mf and the servo's output devices (current, Vgs, Vth, Vds, Vdsat and region) at ss, 1.08 V and -10 C beside tt, from `make op-points` on the schematic netlists. At the slow cold corner the stack fits as follows. M1 runs at 0.84 mA with Vgs = 0.35 V, 124 mV above its Vdsat. M3, the cascode load, keeps 67 mV above its Vdsat, the least of the stack. Mf carries 35 nA in weak inversion with 41 mV across it, and the servo's mirror device on vgf keeps 17 mV above its Vdsat with vgf at 114 mV.
