@@ -564,9 +564,9 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
      - s1 falls for a charge, so a non-inverting chain gives a negative
        pulse; a gain of 3.6 overshoots the gain row.
      - serious
-     - sh_shape has exactly one inverting stage (M1) with a gain that
-       brings 1.95 mV/fC at N = 25 in PET at tt in a trial run; a peak
-       below the rest fails the shaper bench.
+     - sh_shape has exactly one inverting stage (M1), with a peak of 0.82
+       times s1's step in its block bench; a peak below the rest fails the
+       shaper bench.
      - shaper (positive_pulse), headroom prints so's highest level
      - so rises in both modes at every corner; PET gain 1.41 to 1.71
        mV/fC, missed below tt
