@@ -24,7 +24,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating 
 | ibias | current in | 10 uA into the pin | reference current |
 | n[5:0] | static digital in | 10 to 40 | number of pole-zero units, other codes are clamped |
 
-The units run saturated, so the pz level does not matter as long as it stays below about 0.2 V. N trims the delivered charge at any allowed load. It trims the shaped peak only when N RL Cf is well below the shaping time, so a shaper that should see the gain change with N must present a low-impedance input (50 Ohm gives N RL Cf = 2 ns at N = 40). Into 2 kOhm the pulse stretches to 80 ns at N = 40 and the 50 ns shaped peak grows far less than N.
+The units run saturated, so the pz level does not matter as long as it stays below about 0.2 V. N trims the delivered charge at any allowed load. Because every off unit puts a dummy on the units' bus, pz sees the capacitance of 40 units at every N, so N trims the shaped peak only when the load's pole (about 40 RL Cf) is well below the shaping time. A shaper that should see the gain change with N must present a low-impedance input (50 Ohm gives about 2 ns). Into 2 kOhm the pz pulse has a pole of about 96 ns at every N, and the 50 fC pz peak at N = 10 falls to about 9 mV, as model fits at tt show.
 
 ## Results
 
@@ -70,7 +70,7 @@ A change of N on the pins disturbs out and vgf, because the units switched in or
 
 ### Model
 
-model/gercap_model.sv is a real-number model of the channel from charge to pz, with the decoder's enables as its input. doc/model.md gives its equations. The model bench fits its parameters at each corner from runs of the core with its bias, servo and load, of mf_unit, of the pole-zero array into its load, of the servo loop and of the noise bench, then compares its 50 fC pz peak at N = 10 with the whole channel and its decoder. The fit is in scripts/model_fit.py and has its own tests. The planted fault bias_lines_swapped exchanges vbp2 and vbp3 where gercap_analog joins the blocks. The channel still settles, but at the slow cold corner its pz peak falls 10% below the intact channel's, while the model, whose runs for gain, rise, decay and unit share join the blocks in their own decks, keeps the intact peak, so the model agreement row fails.
+model/gercap_model.sv is a real-number model of the channel from charge to pz, with the decoder's enables as its input. doc/model.md gives its equations. The model bench fits its parameters at each corner from runs of the core with its bias, servo and load, of mf_unit, of the pole-zero array into its load at N = 10 and 40 (its 200 Ohm bus resistor and dummies included), of the servo loop and of the noise bench, then compares its 50 fC pz peak at N = 10 with the whole channel and its decoder. The fit is in scripts/model_fit.py and has its own tests. The planted fault bias_lines_swapped exchanges vbp2 and vbp3 where gercap_analog joins the blocks. The channel still settles, but at the slow cold corner its pz peak falls 10% below the intact channel's, while the model, whose runs for gain, rise, decay and unit share join the blocks in their own decks, keeps the intact peak, so the model agreement row fails.
 
 `make records` runs the model bench at tt and writes doc/model_records.md, a generated file with the linearity from 1 to 150 fC, trains of pulses at 0.1 to 10 Mcps and pile-up of two pulses at 10 ns to 2 us. Each record says that it is a model result, and one point of each is checked against a transistor run of the whole channel. It takes about 95 CPU-seconds after the model bench and is not part of CI.
 
