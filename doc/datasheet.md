@@ -154,7 +154,7 @@ The topology is the modified telescopic cascode of *Design of a low-noise charge
 
 **Pile-up.** Two 50 fC pulses 100 ns apart are read within 1% of a single pulse into 2 kOhm at N = 10. At 50 ns the second reads 5% low, and at 20 ns 15% low. These are model results, checked against the transistors at 100 ns.
 
-**pz load.** pz may see 50 Ohm to 2 kOhm to vss. N trims the delivered charge at any of these loads. Because every off unit puts a dummy on the units' bus, pz sees the capacitance of 40 units at every N, so N trims the shaped peak only when the load's pole (about 40 RL Cf) is well below the shaping time. A shaper that should see the gain change with N must present a low-impedance input (50 Ohm gives about 2 ns). Into 2 kOhm the pz pulse has a pole of about 96 ns at every N, and the 50 fC pz peak at N = 10 falls to about 9 mV, as model fits at tt show.
+**pz load.** pz may see 50 Ohm to 2 kOhm to vss. N trims the delivered charge at any of these loads. Because every off unit puts a dummy on the units' bus, pz sees the capacitance of 40 units at every N, so N trims the shaped peak only when the load's pole (about 40 RL Cf) is well below the shaping time. A shaper that should see the gain change with N must present a low-impedance input (50 Ohm gives about 2 ns). Into 2 kOhm the pz pulse has a pole of about 96 ns at every N, and the 50 fC pz peak at N = 10 falls to about 9 mV in the model bench's runs at tt.
 
 ## Model
 
