@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=nf}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
-T {follower sink, 29 uA: with R3 it sets the fastest fall at so, which slewed at 19 uA with the larger R3. Wide, so it keeps 95% of its current at so's lowest rest (0.14 V, ff_hot)} 60 180 0 0 0.2 0.2 {}
+T {follower sink, 29 uA: with R3 it sets the fastest fall at so, because 19 uA slewed on a 0.2 V step. Wide, so it keeps 95% of its current at so's lowest rest (0.14 V, ff_hot)} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l13 lab=vb}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l14 lab=iref}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 440 770 0 1 {name=l39 lab=d1}
 C {devices/lab_pin.sym} 400 800 0 0 {name=l40 lab=vg}
 C {devices/lab_pin.sym} 440 830 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 440 800 0 1 {name=l42 lab=vss}
-T {input, 55 uA in weak inversion: vg and so rest at its Vgs, L 0.45 for a low threshold. Width cut with the current to hold the rest level} 480 780 0 0 0.2 0.2 {}
+T {input, 55 uA in weak inversion: vg and so rest at its Vgs, L 0.45 for a low threshold, width for the current density that sets the rest} 480 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=MC l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 770 0 1 {name=l43 lab=g}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l44 lab=vcasf}
@@ -111,7 +111,7 @@ T {MFB resistor to the virtual ground} 60 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 1200 0 0 {name=R3 w=1e-6 l=15.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l59 lab=x}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l60 lab=out}
-T {MFB feedback: sets the gain, 1.27 times round 2 with R2 and C5 moved to keep the poles} 480 1180 0 0 0.2 0.2 {}
+T {MFB feedback: sets the gain, about 0.82 of the step at so; R2 and C5 are sized with it to place the pole pair} 480 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 1200 0 0 {name=RL w=2e-6 l=2.986e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 1170 0 0 {name=l61 lab=out}
 C {devices/lab_pin.sym} 840 1230 0 0 {name=l62 lab=so}
