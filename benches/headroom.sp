@@ -5,8 +5,6 @@ GERCAP shaper headroom testbench
 xinjector in 0 injector q={charge_used} t0=100n
 
 * full scale at N = 40 and 60 nA: 100 fC in PET, 20 fC in CT
-* KLU shortens the operating point here, and this deck runs no .noise
-.options klu
 .control
 set num_threads=1
 op

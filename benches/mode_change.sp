@@ -4,8 +4,6 @@ GERCAP mode change testbench
 xinjector in 0 injector q={charge_used} t0=100n
 
 * PET to CT at 10 us and back at 70 us, N = 40
-* KLU shortens the operating point here, and this deck runs no .noise
-.options klu
 .control
 set num_threads=1
 alterparam mode_on_used=10u

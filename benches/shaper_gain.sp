@@ -4,8 +4,6 @@ GERCAP shaper gain under mismatch
 xinjector in 0 injector q={charge_used} t0=100n
 
 * 20 fC at N = 25 in PET, from the operating point
-* KLU shortens the operating point here, and this deck runs no .noise
-.options klu
 .control
 set num_threads=1
 save v(so) i(vdd) i(vddsh)

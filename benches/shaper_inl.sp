@@ -7,8 +7,6 @@ GERCAP shaper linearity testbench
 * time instead of in a train.
 xinjector in 0 injector q={charge_used * (1 - 0.8 * mode_used)} t0=100n
 
-* KLU shortens the operating point here, and this deck runs no .noise
-.options klu
 .control
 set num_threads=1
 save v(so) i(vdd) i(vddsh)

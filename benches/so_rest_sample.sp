@@ -4,8 +4,6 @@ GERCAP rest level of so, one operating point
 xinjector in 0 injector q={charge_used} t0=100n
 
 * rest of so at N = 25, 35 nA and PET
-* KLU shortens the operating point here, and this deck runs no .noise
-.options klu
 .control
 set num_threads=1
 op

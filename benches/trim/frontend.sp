@@ -4,8 +4,6 @@ GERCAP trim search: front end at one code
 xinjector in 0 injector q={charge} t0=100n
 
 * 20 fC at N = 25 from the operating point
-* KLU shortens the operating point here, and this deck runs no .noise
-.options klu
 .control
 set num_threads=1
 save v(so) i(vdd) i(vddsh)
