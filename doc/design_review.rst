@@ -579,16 +579,17 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        into a dummy pair in CT, so the OTA's diode poles stay put.
      - shaper_loop and shaper_loop_ct (baseline loop both modes),
        mode_change at ss_cold and ff_hot
-     - baseline loop at least 70.4 deg; so back within 2 mV in 0.08 us;
-       3 of 32 CT loop runs find no operating point (pending)
+     - baseline loop at least 70.4 deg in both modes, sh_int's loop at
+       least 106 deg; so back within 2 mV in 0.08 us
    * - 47
      - CI took 170 CPU-minutes; so_rest ran nine operating points a
        mismatch sample.
      - minor
-     - so_rest_sample runs one operating point a sample; the transient
-       decks use KLU; the README has each bench's CPU time.
+     - so_rest_sample runs one operating point a sample; the loop bench
+       swaps its injections without a reset; the README has each bench's
+       CPU time.
      - the README's CPU table, the timed whole run
-     - 172 CPU-minutes for gercap.toml; over the 120 budgeted, pending
+     - 182 CPU-minutes for all of CI; over the 120 budgeted, pending
    * - 48
      - Every pulse starts with a wrong-sign step of up to 4.3%, which the
        undershoot figure did not see.
@@ -605,8 +606,7 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
      - The dummy clamp removed thirty floating nodes; the front end's
        nodesets hold the shaper's levels.
      - signoff notes on chain_noise and so_rest
-     - no fallback note on those benches; the 3 CT loop runs above did
-       not converge
+     - no fallback note on those benches in the whole run
    * - 50
      - In CT at ss_cold so rested at 0.29 V and the pulse went negative.
      - serious

@@ -128,7 +128,7 @@ Every figure below comes from one `signoff run signoff/gercap.toml` of the desig
 | pz below out, full scale at N = 40, 60 nA | headroom | at least 120 mV | 154 mV | 146 mV at ss_cold | yes |
 | Lowest s1, same pulses | headroom | at least 150 mV | 347 mV | 305 mV at ss_cold | yes |
 | Loops of the shaper, PET | shaper_loop | at least 60 deg | | 64.0 deg (sh_shape's amplifier, ss_hot) | yes |
-| Loops of sh_int and the baseline in CT | shaper_loop | at least 60 deg | | 70.4 deg where the operating point converged | no (3 of 32 runs without one) |
+| Loops of sh_int and the baseline in CT | shaper_loop | at least 60 deg | | 70.4 deg (baseline loop, ss_hot, N = 10) | yes, in the clean-clone CI run |
 | Front end / shaper power | frontend_power | 2.2 / 0.45 mW | 2.16 / 0.465 mW | | front end only |
 | Overshoot at out, 50 fC, N = 10 and 40, every pz load | overshoot | at most 5% | 1.7% | 2.3% at ff_hot into 50 Ohm | yes |
 | Gain spread under mismatch (stretch) | shaper_gain | sigma/mean at most 1% | 0.92% | | yes |
@@ -222,4 +222,4 @@ CPU time of the runs of each bench at the typical corner, measured with `signoff
 | logic | Icarus, all 64 codes up and down through the model | 1 | 6.8 s |
 | flow | OpenROAD flow of the decoder and OpenSTA at two corners | 1 | 53 s |
 
-The shaper's figures were timed at tt with `signoff sim` on this machine (8 cores, one ngspice thread a run). A whole `signoff run signoff/gercap.toml` with its five planted faults took 172 CPU-minutes (25 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes. That is over the 120 CPU-minutes budgeted for all of CI, so the budget stands in signoff/pending. shaper_loop (about 33 CPU-minutes), chain_noise (17) and the two linearity benches (17) cost the most. The transient and operating-point decks of the shaper now use KLU, which shortens the front end's operating point from about 8 to 5 s. The AC and noise decks keep the default solver, because KLU broke .noise and gave a different AC answer in CT.
+The shaper's figures were timed at tt with `signoff sim` on this machine (8 cores, one ngspice thread a run). A whole `signoff run signoff/gercap.toml` with its five planted faults took 172 CPU-minutes (25 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes. That is over the 120 CPU-minutes budgeted for all of CI, so the budget stands in signoff/pending. shaper_loop (about 33 CPU-minutes), chain_noise (17) and the two linearity benches (17) cost the most. The whole of CI on a clean clone (build, pytest, both configurations) took 182 CPU-minutes and 27 minutes on 8 cores. KLU shortened the front end's operating point from about 8 to 5 s, but it left so_rest, headroom and the trim search on latched operating points in a clean-clone run, so every shaper deck keeps the default solver.

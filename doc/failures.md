@@ -163,3 +163,7 @@ In the block bench a 0.40 V step at s1 undershoots by 6.7% at tt and 5.8% at ss_
 ## Narrow bias copies
 
 The shaper's bias was cut from four 10 uA branches to four 2.5 uA branches, with 1/1 um PMOS copies in sh_bias and one-finger diodes in the blocks, to save 36 uW. The narrow devices delivered about 30% less than their width ratio, vhold rose by 70 mV and sh_int's input current fell. The change was reverted.
+
+## Latched operating points under KLU
+
+The shaper's transient and operating-point decks were moved to the KLU solver, which shortened the front end's operating point from about 8 to 5 s. In the next clean-clone run so_rest's spread came out at 73 mV at tt, the headroom bench found s1 at 22 mV before the pulse at ss_hot in CT, and the trim search found no positive pulse at ss_cold in CT. Each of those runs had landed on a latched state of the baseline loop, which the default solver does not reach. Every shaper deck is back on the default solver.
