@@ -24,9 +24,9 @@ xdetector in 0 apd_detector cdet=3.7p idark={idark_used}
 xsoload so 0 so_load
 
 * start the operating point from the bias's own solution
-* The shaper's levels come from a settled tt solution. They are hints only:
-* a latched state (pz near vss, s1 at vdd) can still be reached, and the
-* benches' supply-current guard rejects it.
+* The shaper's levels come from a settled tt solution and are hints only.
+* They did not keep the solver off the latched state (pz near vss, s1 at
+* vdd) that floating dummies caused; the dummy clamp in pz_switch did.
 .nodeset v(xdut.vbp2)=0.22 v(xdut.vbp3)=0.34 v(xdut.vcas)=0.65 v(xdut.vbn6)=0.36
 + v(xdut.vref)=0.33 v(xdut.vgf)=0.2 v(out)=0.33 v(in)=0.29
 .nodeset v(pz)=0.17 v(xshaper.s1)={vdd - 0.35} v(xshaper.vhold)={vdd - 0.35}
