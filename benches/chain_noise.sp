@@ -10,19 +10,22 @@ itest 0 in dc 0 ac 1
 * KLU is left off, because it breaks .noise.
 .control
 set num_threads=1
-op
-* reject an operating point far from idle
-let idle_ma = -(i(vdd) + i(vddsh)) * 1000
+
+* take the pulse first, whose first point also gives the idle current
+save v(so) i(vdd) i(vddsh)
+tran 0.2n 400n 0 0.5n
+let idle_ma = -(i(vdd)[0] + i(vddsh)[0]) * 1000
 print idle_ma
 if idle_ma < 0.8 or idle_ma > 3
   echo "error: supply current at the operating point is far from idle"
   quit 3
 end
+wrdata so.dat v(so)
+
+* drop the saves, so that the noise run keeps every contributor
+delete all
 noise v(so) itest dec 20 1k 10g 1
 setplot noise2
 print all > noise.txt
-save v(so)
-tran 0.2n 400n 0 0.5n
-wrdata so.dat v(so)
 .endc
 .end

@@ -7,26 +7,16 @@ xinjector in 0 injector q={charge_used} t0=100n
 * full scale at N = 40 and 60 nA: 100 fC in PET, 20 fC in CT
 .control
 set num_threads=1
-op
-* print each unit's source-drain voltage at rest
+
+* take every level at rest from the transient's first point
+save v(out) v(pz) v(so) v(xshaper.s1) i(vdd) i(vddsh)
 let unit = 0
-let unit_vsd_min_mv = 1000
 while unit < 40
-  let vsd = (v(out) - v(xdut.xarray.drain{$&unit})) * 1000
-  echo "unit $&unit source-drain $&vsd mV"
-  if vsd < unit_vsd_min_mv
-    let unit_vsd_min_mv = vsd
-  end
+  save v(xdut.xarray.drain{$&unit})
   let unit = unit + 1
 end
-print unit_vsd_min_mv
-let s1_rest_mv = v(xshaper.s1) * 1000
-print s1_rest_mv
-set s1_rest = $&s1_rest_mv
-let so_rest_mv = v(so) * 1000
-set so_rest = $&so_rest_mv
-save v(out) v(pz) v(so) v(xshaper.s1) i(vdd) i(vddsh)
 tran 0.2n 2u 0 1n
+
 * reject an operating point far from idle
 let idle_ma = -(i(vdd)[0] + i(vddsh)[0]) * 1000
 print idle_ma
@@ -34,6 +24,25 @@ if idle_ma < 0.8 or idle_ma > 3
   echo "error: supply current at the operating point is far from idle"
   quit 3
 end
+
+* print each unit's source-drain voltage at rest
+let unit = 0
+let unit_vsd_min_mv = 1000
+while unit < 40
+  let vsd = (v(out)[0] - v(xdut.xarray.drain{$&unit})[0]) * 1000
+  echo "unit $&unit source-drain $&vsd mV"
+  if vsd < unit_vsd_min_mv
+    let unit_vsd_min_mv = vsd
+  end
+  let unit = unit + 1
+end
+print unit_vsd_min_mv
+let s1_rest_mv = v(xshaper.s1)[0] * 1000
+print s1_rest_mv
+set s1_rest = $&s1_rest_mv
+let so_rest_mv = v(so)[0] * 1000
+set so_rest = $&so_rest_mv
+
 let margin = v(out) - v(pz)
 meas tran pz_margin min margin
 meas tran s1_lowest min v(xshaper.s1)

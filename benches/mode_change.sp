@@ -9,16 +9,17 @@ set num_threads=1
 alterparam mode_on_used=10u
 alterparam mode_off_used=70u
 reset
-op
+save v(so) v(xshaper.s1) v(mode) i(vdd) i(vddsh)
+tran 10n 130u 0 20n
+
 * reject an operating point far from idle
-let idle_ma = -(i(vdd) + i(vddsh)) * 1000
+let idle_ma = -(i(vdd)[0] + i(vddsh)[0]) * 1000
 print idle_ma
 if idle_ma < 0.8 or idle_ma > 3
   echo "error: supply current at the operating point is far from idle"
   quit 3
 end
-save v(so) v(xshaper.s1) v(mode)
-tran 10n 130u 0 20n
+
 meas tran mode_ct find v(mode) at=40u
 meas tran mode_pet find v(mode) at=100u
 print mode_ct mode_pet

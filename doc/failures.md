@@ -167,3 +167,7 @@ The shaper's bias was cut from four 10 uA branches to four 2.5 uA branches, with
 ## Latched operating points under KLU
 
 The shaper's transient and operating-point decks were moved to the KLU solver, which shortened the front end's operating point from about 8 to 5 s. In the next clean-clone run so_rest's spread came out at 73 mV at tt, the headroom bench found s1 at 22 mV before the pulse at ss_hot in CT, and the trim search found no positive pulse at ss_cold in CT. Each of those runs had landed on a latched state of the baseline loop, which the default solver does not reach. Every shaper deck is back on the default solver.
+
+## Operating point of the front end within the CI budget
+
+Every front-end analysis (each .op, .ac, .noise and transient) starts its own operating point, and at about 2300 Newton iterations of dynamic gmin stepping that costs 7 to 8 s, which is most of the shaper benches' CPU time. Three ways of shortening it were tried on the operating point of the chain_noise deck (N = 25, PET, tt) and then at ss_hot, ss_cold and ff_hot with N = 10, 25 and 40 in both modes. Source stepping in place of gmin stepping (gminsteps=0) took 3.4 s at tt, but at ss_cold in CT with N = 40 it landed on a latched state (so at 26 mV, s1 at 0.53 V, 1.50 instead of 1.58 mA), so it was rejected. Nodesets on all 518 circuit nodes from the settled tt solution converge in 8 iterations at tt, but at the other corners the same nodesets fall back to gmin stepping with no saving, and a table of solutions for every corner, N, mode and dark current was not judged worth its upkeep. Capping the iterations of each gmin step at 20 (itl2) saved about 10% away from tt. The direct Newton iteration diverges on the first step from the default start. None of the three was adopted, and the CI budget stays pending.
