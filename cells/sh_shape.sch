@@ -100,119 +100,119 @@ C {devices/lab_pin.sym} 400 1000 0 0 {name=l52 lab=g}
 C {devices/lab_pin.sym} 440 1030 0 1 {name=l53 lab=out}
 C {devices/lab_pin.sym} 440 1000 0 1 {name=l54 lab=vss}
 T {follower, wide and short for a low Vgs at its 200 uA peak: g stays below the load's knee at full scale at 1.08 V} 480 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1000 0 0 {name=RS w=1e-6 l=6.535e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1000 0 0 {name=RS w=1e-6 l=3.289e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 970 0 0 {name=l55 lab=s1}
 C {devices/lab_pin.sym} 840 1030 0 0 {name=l56 lab=a}
-T {CR resistor: the real pole with CIN, 21 ns} 900 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R2 w=2e-6 l=2.247e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {CR resistor, in series with R2 for the signal: s1 sees about 5 kOhm from 10 to 30 MHz and more below} 900 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R2 w=1e-6 l=9.209e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l57 lab=x}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l58 lab=vg}
-T {MFB resistor to the virtual ground} 60 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1200 0 0 {name=R3 w=1e-6 l=15.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MFB resistor to the virtual ground, the larger part of the CR's resistance: with CIN a 10 ns pole} 60 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1200 0 0 {name=R3 w=1e-6 l=28.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l59 lab=x}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l60 lab=out}
-T {MFB feedback: sets the gain, about 0.82 of the step at so; R2 and C5 are sized with it to place the pole pair} 480 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1200 0 0 {name=RL w=2e-6 l=2.986e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l60 lab=t}
+T {MFB feedback, x to the tap t: 45% of the 16.2 kOhm that sets the gain} 480 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 1200 0 0 {name=RL w=1e-6 l=5.881e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 1170 0 0 {name=l61 lab=out}
 C {devices/lab_pin.sym} 840 1230 0 0 {name=l62 lab=so}
-T {last pole with CL, 4.2 ns: the amplifier noise passes it} 900 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CIN model=cap_cmim w=80.11e-6 l=80.11e-6 m=1 spiceprefix=X}
+T {last pole with CL and the follower's 1.1 kOhm, 27 ns: the amplifier noise passes it} 900 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CIN model=cap_cmim w=38.55e-6 l=38.55e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l63 lab=a}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l64 lab=x}
-T {9.64 pF, fixed 79% of CIN (12.20 pF at code 3)} 60 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1400 0 0 {name=CIN0 model=cap_cmim w=23.81e-6 l=23.81e-6 m=1 spiceprefix=X}
+T {2.24 pF, fixed 79% of CIN (2.83 pF at code 3)} 60 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1400 0 0 {name=CIN0 model=cap_cmim w=11.44e-6 l=11.44e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1370 0 0 {name=l65 lab=a}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l66 lab=qin0}
-T {trim bit 0 of CIN, 0.85 pF (7%)} 480 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=MSIN0 l=0.13u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 0 of CIN, 0.20 pF (7%)} 480 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=MSIN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 1370 0 1 {name=l67 lab=qin0}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l68 lab=tp0}
 C {devices/lab_pin.sym} 860 1430 0 1 {name=l69 lab=x}
 C {devices/lab_pin.sym} 860 1400 0 1 {name=l70 lab=vss}
 T {switch, 0.3 ns with its bit} 900 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CIN1 model=cap_cmim w=33.69e-6 l=33.69e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CIN1 model=cap_cmim w=16.2e-6 l=16.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l71 lab=a}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l72 lab=qin1}
-T {trim bit 1 of CIN, 1.71 pF (14%)} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MSIN1 l=0.13u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 1 of CIN, 0.40 pF (14%)} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1600 0 0 {name=MSIN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 1570 0 1 {name=l73 lab=qin1}
 C {devices/lab_pin.sym} 400 1600 0 0 {name=l74 lab=tp1}
 C {devices/lab_pin.sym} 440 1630 0 1 {name=l75 lab=x}
 C {devices/lab_pin.sym} 440 1600 0 1 {name=l76 lab=vss}
 T {switch, 0.3 ns with its bit} 480 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1600 0 0 {name=CIN2 model=cap_cmim w=47.67e-6 l=47.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1600 0 0 {name=CIN2 model=cap_cmim w=22.93e-6 l=22.93e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1570 0 0 {name=l77 lab=a}
 C {devices/lab_pin.sym} 840 1630 0 0 {name=l78 lab=qin2}
-T {trim bit 2 of CIN, 3.42 pF (28%)} 900 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MSIN2 l=0.13u w=17.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 2 of CIN, 0.79 pF (28%)} 900 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MSIN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l79 lab=qin2}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l80 lab=tp2}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l81 lab=x}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l82 lab=vss}
 T {switch, 0.3 ns with its bit} 60 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1800 0 0 {name=C4 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 1800 0 0 {name=C4 model=cap_cmim w=36.52e-6 l=36.52e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l83 lab=x}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l84 lab=vss}
-T {2.53 pF, fixed 79% of C4 (3.20 pF at code 3)} 480 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1800 0 0 {name=C40 model=cap_cmim w=12.17e-6 l=12.17e-6 m=1 spiceprefix=X}
+T {2.01 pF, fixed 79% of C4 (2.54 pF at code 3), the 2 pF floor} 480 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1800 0 0 {name=C40 model=cap_cmim w=10.83e-6 l=10.83e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1770 0 0 {name=l85 lab=x}
 C {devices/lab_pin.sym} 840 1830 0 0 {name=l86 lab=q40}
-T {trim bit 0 of C4, 0.22 pF (7%)} 900 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MS40 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 0 of C4, 0.18 pF (7%)} 900 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MS40 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l87 lab=q40}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l88 lab=tp0}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l90 lab=vss}
 T {switch, 0.2 ns with its bit} 60 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2000 0 0 {name=C41 model=cap_cmim w=17.23e-6 l=17.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 2000 0 0 {name=C41 model=cap_cmim w=15.34e-6 l=15.34e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1970 0 0 {name=l91 lab=x}
 C {devices/lab_pin.sym} 420 2030 0 0 {name=l92 lab=q41}
-T {trim bit 1 of C4, 0.45 pF (14%)} 480 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=MS41 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 1 of C4, 0.36 pF (14%)} 480 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=MS41 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 1970 0 1 {name=l93 lab=q41}
 C {devices/lab_pin.sym} 820 2000 0 0 {name=l94 lab=tp1}
 C {devices/lab_pin.sym} 860 2030 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 860 2000 0 1 {name=l96 lab=vss}
 T {switch, 0.2 ns with its bit} 900 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=C42 model=cap_cmim w=24.39e-6 l=24.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=C42 model=cap_cmim w=21.72e-6 l=21.72e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2170 0 0 {name=l97 lab=x}
 C {devices/lab_pin.sym} 0 2230 0 0 {name=l98 lab=q42}
-T {trim bit 2 of C4, 0.90 pF (28%)} 60 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2200 0 0 {name=MS42 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 2 of C4, 0.71 pF (28%)} 60 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2200 0 0 {name=MS42 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 2170 0 1 {name=l99 lab=q42}
 C {devices/lab_pin.sym} 400 2200 0 0 {name=l100 lab=tp2}
 C {devices/lab_pin.sym} 440 2230 0 1 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 440 2200 0 1 {name=l102 lab=vss}
 T {switch, 0.2 ns with its bit} 480 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2200 0 0 {name=C5 model=cap_cmim w=41.11e-6 l=41.11e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 2170 0 0 {name=l103 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 840 2200 0 0 {name=C5 model=cap_cmim w=36.52e-6 l=36.52e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2170 0 0 {name=l103 lab=t}
 C {devices/lab_pin.sym} 840 2230 0 0 {name=l104 lab=vg}
-T {2.54 pF, fixed 79% of C5 (3.22 pF at code 3)} 900 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C50 model=cap_cmim w=12.2e-6 l=12.2e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l105 lab=out}
+T {2.01 pF, fixed 79% of C5 (2.54 pF at code 3), the 2 pF floor, from t to vg} 900 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C50 model=cap_cmim w=10.83e-6 l=10.83e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l105 lab=t}
 C {devices/lab_pin.sym} 0 2430 0 0 {name=l106 lab=q50}
-T {trim bit 0 of C5, 0.23 pF (7%)} 60 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MS50 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 0 of C5, 0.18 pF (7%)} 60 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MS50 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 2370 0 1 {name=l107 lab=q50}
 C {devices/lab_pin.sym} 400 2400 0 0 {name=l108 lab=tp0}
 C {devices/lab_pin.sym} 440 2430 0 1 {name=l109 lab=vg}
 C {devices/lab_pin.sym} 440 2400 0 1 {name=l110 lab=vss}
 T {switch, 0.3 ns with its bit} 480 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2400 0 0 {name=C51 model=cap_cmim w=17.27e-6 l=17.27e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 2370 0 0 {name=l111 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 840 2400 0 0 {name=C51 model=cap_cmim w=15.34e-6 l=15.34e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2370 0 0 {name=l111 lab=t}
 C {devices/lab_pin.sym} 840 2430 0 0 {name=l112 lab=q51}
-T {trim bit 1 of C5, 0.45 pF (14%)} 900 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MS51 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 1 of C5, 0.36 pF (14%)} 900 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MS51 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l113 lab=q51}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l114 lab=tp1}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l115 lab=vg}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l116 lab=vss}
 T {switch, 0.3 ns with its bit} 60 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2600 0 0 {name=C52 model=cap_cmim w=24.46e-6 l=24.46e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2570 0 0 {name=l117 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 420 2600 0 0 {name=C52 model=cap_cmim w=21.72e-6 l=21.72e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2570 0 0 {name=l117 lab=t}
 C {devices/lab_pin.sym} 420 2630 0 0 {name=l118 lab=q52}
-T {trim bit 2 of C5, 0.90 pF (28%)} 480 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2600 0 0 {name=MS52 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 2 of C5, 0.71 pF (28%)} 480 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2600 0 0 {name=MS52 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 2570 0 1 {name=l119 lab=q52}
 C {devices/lab_pin.sym} 820 2600 0 0 {name=l120 lab=tp2}
 C {devices/lab_pin.sym} 860 2630 0 1 {name=l121 lab=vg}
@@ -252,3 +252,7 @@ C {devices/lab_pin.sym} -20 3200 0 0 {name=l140 lab=tp2}
 C {devices/lab_pin.sym} 20 3230 0 1 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 20 3200 0 1 {name=l142 lab=vss}
 T {switch, 0.1 ns with its bit} 60 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 3200 0 0 {name=R3B w=1e-6 l=34.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 840 3170 0 0 {name=l143 lab=t}
+C {devices/lab_pin.sym} 840 3230 0 0 {name=l144 lab=out}
+T {MFB feedback, t to out. C5 hangs on t, so it acts as about half of C5 across R3 and every capacitor stays at 2 pF or more} 900 3180 0 0 0.2 0.2 {}

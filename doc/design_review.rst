@@ -551,15 +551,17 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        shape.
      - shaper prints the pole at N = 10, 25 and 40, both modes, every
        corner
-     - flat over N (37.4 to 37.7 ns at tt), but 37 ns in PET and 73 ns in
-       CT, because CIN loads s1 (doc/failures.md); CT rows missed
+     - flat over N (19.3 to 19.9 ns in PET and 34.4 to 34.7 ns in CT at
+       tt); slower than planned, because the CR still loads s1
+       (doc/failures.md); CT gain, return and peaking at ss_hot missed
    * - 44
      - 35 uV of shaper noise at so does not fit 0.45 mW.
      - serious
      - The noise is budgeted by block, CL is 10 pF, and the N = 25 share
        row stands at 14%.
      - chain_noise at N = 10, 25 and 40, both modes, grouped by block
-     - 80 uV at so (sh_shape 72, sh_int 34); missed, pending
+     - 128 uV at so (sh_shape 120, sh_int 46) with the CR of higher
+       input impedance, 80 uV before it; missed, pending
    * - 45
      - s1 falls for a charge, so a non-inverting chain gives a negative
        pulse; a gain of 3.6 overshoots the gain row.
@@ -568,8 +570,8 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        times s1's step in its block bench; a peak below the rest fails the
        shaper bench.
      - shaper (positive_pulse), headroom prints so's highest level
-     - so rises in both modes at every corner; PET gain 1.41 to 1.71
-       mV/fC, missed below tt
+     - so rises in both modes at every corner; PET gain 1.93 to 2.28
+       mV/fC, met at every corner
    * - 46
      - Switching Cs raises the baseline loop's crossover four times in CT;
        a free plate on vss moves s1 by 0.59 V at a change of mode.
@@ -579,8 +581,8 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        into a dummy pair in CT, so the OTA's diode poles stay put.
      - shaper_loop and shaper_loop_ct (baseline loop both modes),
        mode_change at ss_cold and ff_hot
-     - baseline loop at least 70.4 deg in both modes, sh_int's loop at
-       least 106 deg; so back within 2 mV in 0.08 us
+     - baseline loop at least 70.6 deg in both modes, sh_int's loop at
+       least 105 deg; so back within 2 mV in 0.10 us
    * - 47
      - CI took 170 CPU-minutes; so_rest ran nine operating points a
        mismatch sample.
@@ -589,7 +591,8 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        swaps its injections without a reset; the README has each bench's
        CPU time.
      - the README's CPU table, the timed whole run
-     - 182 CPU-minutes for all of CI; over the 120 budgeted, pending
+     - 160 CPU-minutes for the whole run of gercap.toml; over the 120
+       budgeted, pending
    * - 48
      - Every pulse starts with a wrong-sign step of up to 4.3%, which the
        undershoot figure did not see.
@@ -597,8 +600,8 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
      - sh_shape has no path that carries the step ahead of its amplifier
        (0.06% in its block bench); a row of at most 1%.
      - shaper prints wrong_sign_pct, both modes, every corner
-     - 2.4% at tt and 3.2% at ss_hot in PET, from s1 itself while sh_int's
-       loop catches the step; missed, pending
+     - 1.8% at tt and 2.2% at ss_hot in PET, at most 0.26% in CT, from s1
+       itself while sh_int's loop catches the step; missed, pending
    * - 49
      - chain_noise and so_rest took their operating point from the
        transient fallback.

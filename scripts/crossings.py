@@ -82,6 +82,18 @@ def parse_rows(text, bench, corner):
     return rows
 
 
+def read_result(returncode, stdout, stderr, bench, corner):
+    # signoff sim exits 1 when a row is missed, so that exit is a result only
+    # with a missed or unmeasured row to show for it
+    failure = f"{bench} at {corner}: signoff sim exited {returncode}: {(stdout + stderr).strip()[-400:]}"
+    if returncode not in (0, 1):
+        raise CrossingError(failure)
+    rows = parse_rows(stdout, bench, corner)
+    if returncode == 1 and all(row["verdict"] == "met" for row in rows):
+        raise CrossingError(failure)
+    return rows
+
+
 def run_bench(config, bench, timeout):
     rows = []
     for corner, *_ in CROSSINGS:
@@ -91,11 +103,7 @@ def run_bench(config, bench, timeout):
             result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise CrossingError(f"{bench} at {corner}: timed out after {timeout} s") from None
-        if result.returncode != 0:
-            raise CrossingError(
-                f"{bench} at {corner}: signoff sim exited {result.returncode}: "
-                f"{(result.stdout + result.stderr).strip()[-400:]}")
-        rows += parse_rows(result.stdout, bench, corner)
+        rows += read_result(result.returncode, result.stdout, result.stderr, bench, corner)
         match = SCHEMATIC.search(result.stdout)
         schematic = match["cells"] if match else "none stated"
         for row in rows:

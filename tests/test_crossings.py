@@ -73,3 +73,28 @@ def test_schematic_cells_read():
     match = crossings.SCHEMATIC.search(text)
     assert match["cells"] == "csa_bias, dark_servo, pz_switch"
     assert crossings.SCHEMATIC.search("Not a sign-off. Runs in build/x\n") is None
+
+
+def test_missed_row_exit_is_a_result():
+    print("crossings: exit 1 with a missed row")
+    rows = crossings.read_result(1, MET + "\n" + MISSED, "", "residual", "ss_bcs_cold")
+    assert [row["verdict"] for row in rows] == ["met", "missed"]
+
+
+def test_exit_one_without_missed_row_refused():
+    print("crossings: exit 1 with every row met")
+    with pytest.raises(crossings.CrossingError, match="exited 1"):
+        crossings.read_result(1, MET, "ngspice: error", "servo", "ff_low_hot")
+
+
+@pytest.mark.parametrize("code", [2, -9, 127])
+def test_other_exit_refused(code):
+    print(f"crossings: exit {code}")
+    with pytest.raises(crossings.CrossingError, match=f"exited {code}"):
+        crossings.read_result(code, MET + "\n" + MISSED, "", "servo", "ff_low_hot")
+
+
+def test_clean_exit_read():
+    print("crossings: exit 0")
+    (row,) = crossings.read_result(0, MET, "", "servo", "ff_low_hot")
+    assert row["verdict"] == "met"

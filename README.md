@@ -101,39 +101,39 @@ gercap_frontend joins gercap_channel and gercap_shaper. The shaper integrates th
 | mode | gercap_shaper, gercap_frontend | static digital in | 0 or vdd | 0 is PET gain (Cs = 8 pF), 1 is CT gain (Cs = 2 pF, four times PET) |
 | ibias | gercap_shaper | analog in | the channel's ibias net | only gates hang on it; the shaper mirrors its 10 uA |
 
-Every switched unit's pz_switch connects a 1.05 pF dummy from the units' bus to vss while its unit is off, so the bus carries the capacitance of 40 units at every N, and a small NMOS clamps the dummy to vss while its unit is on. 200 Ohm of rppd between the bus and pz isolates the follower from a low-impedance load. sh_int is a single-ended integrator whose NMOS input (1600/1 um, 0.18 mA in weak inversion) sits at pz. Its feedback is a fixed 2 pF and three 2 pF units on node k, which a transmission gate joins to s1 in PET. In CT the gate is open and k is held on vhold, the baseline loop's reference, so a change of mode moves s1 by a few millivolts. sh_baseline sinks the units' DC (0.14 to 3.1 uA) from pz to vss through a nanoamp OTA with its zero in its own load. In CT a quarter of the OTA's tail is steered into a dummy pair, so the loop gain drops by four while the OTA's diodes keep their current and their poles. sh_shape takes s1 through RS (1.75 kOhm) into CIN (12.2 pF), which feeds one multiple-feedback section around M1 (240/0.45 um, 55 uA in weak inversion) with a cascode, a PMOS load and an NMOS follower. RL (419 Ohm) into CL (10 pF) is the last pole at so. so rests at M1's Vgs and sees s1 only through capacitors, so its rest does not follow N, the dark current or the mode. Each of CIN, C4, C5 and CL is a fixed 79% part and three binary bits of 7, 14 and 28%.
+Every switched unit's pz_switch connects a 1.05 pF dummy from the units' bus to vss while its unit is off, so the bus carries the capacitance of 40 units at every N, and a small NMOS clamps the dummy to vss while its unit is on. 200 Ohm of rppd between the bus and pz isolates the follower from a low-impedance load. sh_int is a single-ended integrator whose NMOS input (1600/1 um, 0.18 mA in weak inversion) sits at pz. Its feedback is a fixed 2 pF and three 2 pF units on node k, which a transmission gate joins to s1 in PET. In CT the gate is open and k is held on vhold, the baseline loop's reference, so a change of mode moves s1 by a few millivolts. sh_baseline sinks the units' DC (0.14 to 3.1 uA) from pz to vss through a nanoamp OTA with its zero in its own load. In CT a quarter of the OTA's tail is steered into a dummy pair, so the loop gain drops by four while the OTA's diodes keep their current and their poles. sh_shape takes s1 through RS (0.92 kOhm) into CIN (2.83 pF), which feeds one multiple-feedback section around M1 (240/0.45 um, 55 uA in weak inversion) with a cascode, a PMOS load and an NMOS follower. The section's feedback resistance (16.2 kOhm) is split, and its feedback capacitor C5 hangs on the tap 45% along it, so the section has a gain of about 2 while s1 sees at least 5 kOhm up to 30 MHz and every capacitor stays at 2 pF or more. RL (1.59 kOhm) into CL (10 pF) is the last pole at so. so rests at M1's Vgs and sees s1 only through capacitors, so its rest does not follow N, the dark current or the mode. Each of CIN, C4, C5 and CL is a fixed 79% part and three binary bits of 7, 14 and 28%.
 
 ### Results of the shaper
 
-Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed before the last bench fixes (172 CPU-minutes, 25 minutes on 8 cores), with the extracted csa_core and mf_unit and the schematic of every other cell, estimated wire loads on s1 and so. The shaper's block figures (noise of sh_shape alone, full-scale undershoot) come from its block bench outside CI. The rows are the design's own, never locked. Every row that is missed stands in signoff/pending with its best figure.
+Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (160 CPU-minutes, 23 minutes on 8 cores), with the extracted csa_core and mf_unit and the schematic of every other cell, estimated wire loads on s1 and so. The rows are the design's own, never locked. Every row that is missed stands in signoff/pending with its best figure.
 
 | Row | Bench | Limit | tt | Worst | Met |
 |---|---|---|---|---|---|
-| Peaking at code 3, PET / CT | shaper | 37.5 to 62.5 ns | 51.8 / 51.8 ns | 65.4 ns at ss_hot PET | no |
-| Peaking with the searched code | trim | 47.5 to 52.5 ns | 49.5 / 49.3 ns (code 2) | 56.8 ns at ss_hot PET (code 0) | no |
-| Peak over N Q, N = 10 to 40 | shaper | at most 2% | 0.3% PET | 6.5% at ff_hot CT | no |
-| Gain at N = 25, PET | shaper | 1.6 to 2.4 mV/fC | 1.71 | 1.41 at ss_hot | tt only |
-| Gain at N = 25, CT | shaper | 6.4 to 9.6 mV/fC | 3.98 | 3.09 at ss_hot | no |
-| Wrong-sign step before the peak | shaper | at most 1% | 2.4% PET, 0.5% CT | 3.2% at ss_hot PET | no |
-| Undershoot | shaper | at most 1% | 0% | 0% | yes |
-| so 250 ns after the charge | shaper | at most 1% | 2.5% PET, 16.5% CT | 31% at ss_hot CT | no |
-| INL at so, PET 5 to 100 fC / CT 1 to 20 fC | shaper_inl_pet, shaper_inl_ct | at most 1% | 0.81% / 0.70% (N = 40) | 1.57% / 1.49% at ff_hot | no |
-| Chain ENC, N = 10 | chain_noise | 370 e- tt, 430 e- | 855 e- PET, 633 e- CT | 1096 e- at ss_hot PET | no |
-| Chain ENC, N = 25 and 40 | chain_noise | 370 e- tt, 430 e- | 475 / 407 e- PET, 434 / 401 e- CT | 584 e- at ss_hot, N = 25 PET | no |
-| Shaper's own noise at so, PET | chain_noise | at most 45 uV | 80.4 uV (sh_shape 72, sh_int 34) | | no |
-| Shaper's share of the noise power, N = 25 / N = 10 | chain_noise | 14% / 10% | 38% / 73% PET | 44% / 77% at ss_hot | no |
+| Peaking at code 3, PET / CT | shaper | 37.5 to 62.5 ns | 50.6 / 51.7 ns | 65.9 ns at ss_hot CT | no |
+| Peaking with the searched code | trim | 47.5 to 52.5 ns | 50.6 / 49.4 ns (codes 3, 2) | 57.7 ns at ss_hot PET (code 0) | no |
+| Peak over N Q, N = 10 to 40 | shaper | at most 2% | 0.91% PET, 0.38% CT | 10.0% at ff_hot CT | no |
+| Gain at N = 25, PET | shaper | 1.6 to 2.4 mV/fC | 2.28 | 1.93 at ss_hot | yes |
+| Gain at N = 25, CT | shaper | 6.4 to 9.6 mV/fC | 6.76 | 5.51 at ss_hot | tt only |
+| Wrong-sign step before the peak | shaper | at most 1% | 1.8% PET, 0.2% CT | 2.2% at ss_hot PET | CT only |
+| Undershoot | shaper | at most 1% | 0% | 0.51% at ff_hot PET | yes |
+| so 250 ns after the charge | shaper | at most 1% | 0.15% PET, 0.65% CT | 3.5% at ss_hot CT | tt only |
+| INL at so, PET 5 to 100 fC / CT 1 to 20 fC | shaper_inl_pet, shaper_inl_ct | at most 1% | 0.31% / 0.22% (N = 40) | 2.19% at ss_cold PET, 1.77% at ff_hot CT (N = 40) | no |
+| Chain ENC, N = 10 | chain_noise | 370 e- tt, 430 e- | 980 e- PET, 583 e- CT | 1208 e- at ss_hot PET | no |
+| Chain ENC, N = 25 and 40 | chain_noise | 370 e- tt, 430 e- | 508 / 420 e- PET, 395 / 366 e- CT | 610 e- at ss_hot, N = 25 PET | CT at N = 40 only |
+| Shaper's own noise at so, PET | chain_noise | at most 45 uV | 128 uV (sh_shape 120, sh_int 46) | | no |
+| Shaper's share of the noise power, N = 25 / N = 10 | chain_noise | 14% / 10% | 47% / 79% PET | 52% / 82% at ss_hot | no |
 | Rest of so over N, dark current and mode | so_rest | at most 5 mV | 0 mV | 0 mV | yes |
 | Rest of so under mismatch, sigma | so_rest_sample | at most 3 mV | 1.21 mV | | yes |
-| so back to its rest after a change of mode | mode_change | at most 50 us | | 0.08 us (ss_cold, ff_hot) | yes |
+| so back to its rest after a change of mode | mode_change | at most 50 us | | 0.10 us (ss_cold, ff_hot) | yes |
 | pz below out, full scale at N = 40, 60 nA | headroom | at least 120 mV | 154 mV | 146 mV at ss_cold | yes |
-| Lowest s1, same pulses | headroom | at least 150 mV | 347 mV | 305 mV at ss_cold | yes |
-| Loops of the shaper, PET | shaper_loop | at least 60 deg | | 64.0 deg (sh_shape's amplifier, ss_hot) | yes |
-| Loops of sh_int and the baseline in CT | shaper_loop | at least 60 deg | | 70.4 deg (baseline loop, ss_hot, N = 10) | yes, in the clean-clone CI run |
+| Lowest s1, same pulses | headroom | at least 150 mV | 349 mV | 304 mV at ss_hot | yes |
+| Loops of the shaper, PET | shaper_loop | at least 60 deg | 64.3 deg | 63.3 deg (sh_shape's amplifier, ss_hot) | yes |
+| Loops of sh_int and the baseline in CT | shaper_loop | at least 60 deg | 72.0 deg | 70.6 deg (baseline loop) | yes |
 | Front end / shaper power | frontend_power | 2.2 / 0.45 mW | 2.16 / 0.465 mW | | front end only |
 | Overshoot at out, 50 fC, N = 10 and 40, every pz load | overshoot | at most 5% | 1.7% | 2.3% at ff_hot into 50 Ohm | yes |
-| Gain spread under mismatch (stretch) | shaper_gain | sigma/mean at most 1% | 0.92% | | yes |
+| Gain spread under mismatch (stretch) | shaper_gain | sigma/mean at most 1% | 0.55% | | yes |
 
-sh_int's pole, read from the shaper bench's AC run at N = 10, 25 and 40, is 37 ns in PET and 73 ns in CT at tt and does not move with N (37.4 to 37.7 ns), because the bus carries 40 units at every N. It is slower than planned because CIN loads s1 through only 1.75 kOhm: up to about 10 MHz s1 sees most of its 12 pF. In PET the pole is taken into the shape. In CT it costs the gain, the return and the flatness. The fix, a CR of higher input impedance with the section sized again, is described in doc/failures.md with the three sizings of sh_shape, whose own noise stayed between 65 and 81 uV at so against the 35 uV budgeted. The trim codes that the trim search picked are 2 at tt, 0 at ss_cold and ss_hot, 4 (PET) and 5 (CT) at ff_hot. At the slow corners code 0, the shortest, still peaks at 52.4 ns (ss_cold) and 56.8 ns (ss_hot) in PET, because the trim scales only sh_shape's capacitors.
+sh_int's pole, read from the shaper bench's AC run at N = 10, 25 and 40, is 19.5 ns in PET and 34.5 ns in CT at tt and moves by less than 1 ns with N, because the bus carries 40 units at every N. The CR's input, RS and 2.83 pF of CIN, still loads sh_int's output, whose impedance is about 1.6 kOhm in PET and 5.6 kOhm in CT, so the CT gain is 2.97 times PET's instead of 4 and CT's pole stretches the pulse at the slow corners. The four sizings of that interface and their cost in noise are described in doc/failures.md. The trim codes that the trim search picked are 3 (PET) and 2 (CT) at tt, 0 at ss_cold and ss_hot, 3 (PET) and 4 (CT) at ff_hot. At ss_hot code 0, the shortest, still peaks at 57.7 ns, because the trim scales only sh_shape's capacitors.
 
 ## Layout of the core
 

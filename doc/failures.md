@@ -146,7 +146,16 @@ With the dummies in pz_switch, the front end's operating point at N = 25 and 40 
 
 ## The CR's input loads s1
 
-sh_shape takes s1 through RS (1.75 kOhm) into CIN (12.2 pF). Up to about 10 MHz s1 therefore sees most of CIN, against the less than 1 pF that sh_int's pole was planned for. The pole read from the shaper bench's AC run (w |v(s1)| down 3 dB from its level at 1 MHz) is 37 ns in PET and 73 ns in CT at tt, against about 13.5 and 20.6 ns with a 1 pF load. In PET the slow pole is taken into the shape (1.71 mV/fC, peaking 51.8 ns at code 3), but in CT it leaves a gain of 3.98 mV/fC against 6.4 to 9.6, a return of 16.5% at 250 ns and 3.4% of spread over N. The fix is a CR with a higher input impedance (RS several times larger and CIN smaller at the same time constant), which needs the multiple-feedback section sized again for its new source impedance and costs kT/C noise of the smaller CIN. It was not made.
+The first sizing of sh_shape took s1 through RS (1.75 kOhm) into CIN (12.2 pF). Up to about 10 MHz s1 therefore saw most of CIN, against the less than 1 pF that sh_int's pole was planned for. The pole read from the shaper bench's AC run (w |v(s1)| down 3 dB from its level at 1 MHz) was 37 ns in PET and 73 ns in CT at tt, against about 13.5 and 20.6 ns with a 1 pF load. In PET the slow pole is taken into the shape (1.71 mV/fC, peaking 51.8 ns at code 3), but in CT it leaves a gain of 3.98 mV/fC against 6.4 to 9.6, a return of 16.5% at 250 ns and 3.4% of spread over N. CIN sees s1 through sh_int's output impedance, about 1.6 kOhm in PET and 5.6 kOhm in CT at 1 MHz (read from a front-end run without sh_shape), so the CR's time constant in CT was longer than in PET by CIN times 4 kOhm, 49 ns. A small CIN is the cure, but the section's gain is about R3 / RS and its slowest pole at least C5 R3, so with every capacitor at 2 pF or more a high input resistance cannot also give a gain of 2. Three more sizings were run in the front end at tt (20 fC, N = 10, 25 and 40, code 3):
+
+| Sizing | Gain PET / CT, N = 25 | Return CT | Wrong-sign step PET | Noise at so, PET |
+|---|---|---|---|---|
+| RS 1.75 kOhm, CIN 12.2 pF (before) | 1.71 / 3.98 mV/fC | 16.5% | 2.45% | 80.4 uV |
+| RS 6.0 kOhm, CIN 2.53 pF, R3 12 kOhm | 1.09 / 3.44 mV/fC | 2.84% | 1.38% | 96.8 uV |
+| as above, sh_int's input at 0.19 mA, paid by M1 and the follower's sink | 1.19 / 3.66 mV/fC | 2.46% | 0.96% | 104.6 uV |
+| RS 0.92 kOhm, CIN 2.83 pF, C5 on a tap of R3 (16.2 kOhm in all) | 2.28 / 6.76 mV/fC | 0.65% | 1.80% | 128.4 uV |
+
+The first lost half the gain, and the second showed that the power allows only about 10% more gm in sh_int, while the weaker follower spread the peak over N by 3.3%. The last is the one built. C5 hangs on a tap 45% along the feedback resistance, so it acts across R3 as about half of itself, and s1 sees 55.8, 5.3 and 5.0 kOhm at 1, 10 and 30 MHz instead of 13.1, 2.2 and 3.1 kOhm. sh_int's pole is 19.6 ns in PET and 34.5 ns in CT at tt. The cost is noise: the smaller CIN and the larger resistances raise sh_shape's own noise at so from 72 to 120 uV.
 
 ## Shaper noise at so
 
