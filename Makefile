@@ -38,14 +38,14 @@ build/xschem/csa_core_open.spice: build/xschem/csa_core.spice
 	@test $$(grep -c ' feedback' $@) -eq 3
 
 # open the shaper's loops for the loop bench
-# sh_int_open hangs the integrating capacitors and the PET switch on a port
-# of their own instead of s1, and sh_shape_open splits the amplifier's
+# sh_int_open hangs the integrating capacitors' series resistor RZ on a port
+# of its own instead of s1, and sh_shape_open splits the amplifier's
 # output between the follower (drive) and the network (out), so the bench
 # can inject between driver and load.
 build/xschem/sh_int_open.spice: build/xschem/sh_int.spice
 	sed -e 's/^\.subckt sh_int \(.*\)$$/.subckt sh_int_open \1 feedback/' \
-	  -e '/^X\(Cs\|MTN\|MTP\) /s/ s1 / feedback /' $< > $@
-	@test $$(grep -c ' feedback' $@) -eq 4
+	  -e '/^XRZ /s/ s1 / feedback /' $< > $@
+	@test $$(grep -c ' feedback' $@) -eq 2
 
 build/xschem/sh_shape_open.spice: build/xschem/sh_shape.spice
 	sed -e 's/^\.subckt sh_shape \(.*\)$$/.subckt sh_shape_open \1 out drive/' \

@@ -41,8 +41,12 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l18 lab=sb}
 T {2.6 kOhm, 34 times RBD: bleed noise near 12% of MI's} 480 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cs model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 0 {name=l19 lab=pz}
-C {devices/lab_pin.sym} 840 230 0 0 {name=l20 lab=s1}
-T {2 pF unit, all of Cs in CT, bottom plate on s1} 900 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 840 230 0 0 {name=l20 lab=cs_plate}
+T {2 pF unit, all of Cs in CT, bottom plate on s1 through RZ} 900 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 200 0 0 {name=RZ w=4e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1240 170 0 0 {name=l300 lab=s1}
+C {devices/lab_pin.sym} 1240 230 0 0 {name=l301 lab=cs_plate}
+T {about 800 Ohm in series with every Cs unit, several times 1/gm of MI: the zero that Cs makes with MI's gm moves into the left half plane, so s1 no longer steps the wrong way before the loop answers} 1300 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN0 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=iref}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=iref}
@@ -132,13 +136,13 @@ T {2 pF unit, switched in for PET} 900 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MTN l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l107 lab=k}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l108 lab=modeb}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l109 lab=s1}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l109 lab=cs_plate}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l110 lab=vss}
 T {PET switch, n side: carries the low half of s1's swing} 60 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1600 0 0 {name=MTP l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 1570 0 1 {name=l111 lab=k}
 C {devices/lab_pin.sym} 400 1600 0 0 {name=l112 lab=mode}
-C {devices/lab_pin.sym} 440 1630 0 1 {name=l113 lab=s1}
+C {devices/lab_pin.sym} 440 1630 0 1 {name=l113 lab=cs_plate}
 C {devices/lab_pin.sym} 440 1600 0 1 {name=l114 lab=vdd}
 T {PET switch, p side: at most 600 Ohm with MTN over the swing at ss_cold, under 1 ns against 1.5 pF. Its injection leaves pz alone.} 480 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1600 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
