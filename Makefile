@@ -100,7 +100,7 @@ datasheet: all picture op-points
 	$(DATASHEET_SIM) inl $(DATASHEET_RUN) --at npz=10,40
 	$(DATASHEET_SIM) loop $(DATASHEET_RUN) --at cdet=3.7p --at npz=40
 	$(DATASHEET_SIM) startup $(DATASHEET_RUN) --at idark=10n,60n
-	$(DATASHEET_SIM) shaper $(DATASHEET_RUN) --at mode=0,1
+	$(DATASHEET_SIM) shaper $(DATASHEET_RUN)
 	python3 scripts/datasheet_plots.py
 
 logic: build/logic/pz_decoder.vvp

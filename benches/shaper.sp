@@ -3,13 +3,10 @@ GERCAP shaper testbench
 .include $ROOT/benches/frontend_circuit.spice
 xinjector in 0 injector q={charge_used} t0=100n
 
-* test current into pz for sh_int's pole
-itest 0 pz dc 0 ac 1
-
 * 20 fC at N = 10, 25 and 40 in one run, each from its operating point
 .control
 set num_threads=1
-save v(so) v(xshaper.s1) i(vdd) i(vddsh)
+save v(so) i(vdd) i(vddsh)
 foreach units 10 25 40
   alterparam npz_used = $units
   reset
@@ -22,16 +19,6 @@ foreach units 10 25 40
     quit 3
   end
   wrdata so_{$units}.dat v(so)
-
-  * find sh_int's pole from s1 over the test current
-  * w |v(s1)| is flat at 1 / Cs above the baseline loop, so the pole sits
-  * where it has fallen by 3 dB from its level at 1 MHz.
-  ac dec 40 1meg 1g
-  let flat = mag(v(xshaper.s1)) * frequency
-  meas ac flat_1meg find flat at=1meg
-  meas ac pole_hz when flat={flat_1meg * 0.7071} fall=1
-  let pole_n{$units}_ns = 1e9 / (2 * pi * pole_hz)
-  print pole_n{$units}_ns
 end
 .endc
 .end

@@ -9,18 +9,24 @@ xinjector in 0 injector q={charge_used * (1 - 0.8 * mode_used)} t0=100n
 
 .control
 set num_threads=1
-save v(so) i(vdd) i(vddsh)
+* the charge leaves the DC circuit alone: find its operating point once, and
+* let every pulse start Newton from it (scripts/op_reuse.py)
+op
+* reject an operating point far from idle
+let idle_ma = -(i(vdd) + i(vddsh)) * 1000
+print idle_ma
+if idle_ma < 0.8 or idle_ma > 3
+  echo "error: supply current at the operating point is far from idle"
+  quit 3
+end
+wrnodev op.ic
+shell python3 $ROOT/scripts/op_reuse.py run.sp op.ic op_again.sp
+source op_again.sp
 foreach charge 5f 10f 20f 50f 100f
   alterparam charge_used = $charge
   reset
+  save v(so)
   tran 0.2n 400n 0 0.5n
-  * reject an operating point far from idle
-  let idle_ma = -(i(vdd)[0] + i(vddsh)[0]) * 1000
-  print idle_ma
-  if idle_ma < 0.8 or idle_ma > 3
-    echo "error: supply current at the operating point is far from idle"
-    quit 3
-  end
   wrdata so_{$charge}.dat v(so)
 end
 .endc

@@ -74,6 +74,10 @@ if idle_ma < 0.8 or idle_ma > 3
   echo "error: supply current at the operating point is far from idle"
   quit 3
 end
+* both ac runs start Newton from this operating point (scripts/op_reuse.py)
+wrnodev op.ic
+shell python3 $ROOT/scripts/op_reuse.py run.sp op.ic op_again.sp
+source op_again.sp
 ac dec 40 $&sweep_start $&sweep_stop
 wrdata tian_v.dat v(a) v(b)
 * swap the injections in place, without a reset

@@ -549,9 +549,9 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
      - Every off unit puts a 1.05 pF dummy on the units' bus, clamped to
        vss while its unit is on; sh_int's pole is a fixed pole of the
        shape.
-     - shaper prints the pole at N = 10, 25 and 40, both modes, every
-       corner
-     - flat over N (19.3 to 19.9 ns in PET and 34.4 to 34.7 ns in CT at
+     - chain_noise prints the pole at N = 10, 25 and 40, both modes,
+       every corner
+     - flat over N (17.3 to 18.1 ns in PET and 33.9 to 34.2 ns in CT at
        tt); slower than planned, because the CR still loads s1
        (doc/failures.md); CT gain, return and peaking at ss_hot missed
    * - 44
@@ -560,8 +560,9 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
      - The noise is budgeted by block, CL is 10 pF, and the N = 25 share
        row stands at 14%.
      - chain_noise at N = 10, 25 and 40, both modes, grouped by block
-     - 128 uV at so (sh_shape 120, sh_int 46) with the CR of higher
-       input impedance, 80 uV before it; missed, pending
+     - 131 uV at so (sh_shape 120, sh_int 55) with the CR of higher
+       input impedance and the resistors in series with Cs, 80 uV before
+       them; missed, pending
    * - 45
      - s1 falls for a charge, so a non-inverting chain gives a negative
        pulse; a gain of 3.6 overshoots the gain row.
@@ -570,7 +571,7 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        times s1's step in its block bench; a peak below the rest fails the
        shaper bench.
      - shaper (positive_pulse), headroom prints so's highest level
-     - so rises in both modes at every corner; PET gain 1.93 to 2.28
+     - so rises in both modes at every corner; PET gain 1.97 to 2.34
        mV/fC, met at every corner
    * - 46
      - Switching Cs raises the baseline loop's crossover four times in CT;
@@ -581,8 +582,8 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        into a dummy pair in CT, so the OTA's diode poles stay put.
      - shaper_loop and shaper_loop_ct (baseline loop both modes),
        mode_change at ss_cold and ff_hot
-     - baseline loop at least 70.6 deg in both modes, sh_int's loop at
-       least 105 deg; so back within 2 mV in 0.10 us
+     - baseline loop at least 70.3 deg in both modes, sh_int's loop at
+       least 102 deg; so back within 2 mV in 0.10 us
    * - 47
      - CI took 170 CPU-minutes; so_rest ran nine operating points a
        mismatch sample.
@@ -591,7 +592,8 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        swaps its injections without a reset; the README has each bench's
        CPU time.
      - the README's CPU table, the timed whole run
-     - 160 CPU-minutes for the whole run of gercap.toml; over the 120
+     - 137 CPU-minutes for the whole run of gercap.toml, since the
+       benches reuse their own operating point (161 before); over the 120
        budgeted, pending
    * - 48
      - Every pulse starts with a wrong-sign step of up to 4.3%, which the
@@ -600,8 +602,9 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
      - sh_shape has no path that carries the step ahead of its amplifier
        (0.06% in its block bench); a row of at most 1%.
      - shaper prints wrong_sign_pct, both modes, every corner
-     - 1.8% at tt and 2.2% at ss_hot in PET, at most 0.26% in CT, from s1
-       itself while sh_int's loop catches the step; missed, pending
+     - 0.60% at ff_hot and 0.44% at tt in PET, at most 0.13% in CT, since
+       800 Ohm in series with every Cs unit moved the zero of Cs and the
+       input's gm into the left half plane; 2.2% before it; met
    * - 49
      - chain_noise and so_rest took their operating point from the
        transient fallback.

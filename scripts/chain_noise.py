@@ -62,10 +62,13 @@ def contributions(pairs):
         raise NoiseError(f"{TOTAL} is {total!r}")
 
     # A device's own total is the prefix of its sources, so it is left out.
-    names = [name for name, _ in pairs if name.startswith(PREFIX)]
+    # Every part of a name before one of its underscores is such a total.
+    parents = set()
+    for name, _ in pairs:
+        if name.startswith(PREFIX):
+            parents.update(name[:at] for at, char in enumerate(name) if char == "_")
     elementary = [(name, volts) for name, volts in pairs
-                  if name.startswith(PREFIX)
-                  and not any(other.startswith(name + "_") for other in names)]
+                  if name.startswith(PREFIX) and name not in parents]
     if not elementary:
         raise NoiseError("no noise sources in the file")
     power = {}

@@ -28,7 +28,7 @@ The units run saturated, so the pz level does not matter as long as it stays bel
 
 ## Results
 
-Every worst-case figure below comes from one `signoff run signoff/gercap.toml` of the second shaper's design (172 CPU-minutes with its planted faults and the shaper's benches, 25 minutes on 8 cores), and the tt figures from `signoff sim` runs of the same netlists. The dummies and the 200 Ohm isolation resistor on the units' bus are in every run. csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. The model agreement row compares the real-number model with the transistors, and the decoder's rows come from its Icarus testbench through the model and from its routed layout. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
+Every worst-case figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (137 CPU-minutes with its planted faults and the shaper's benches, 20 minutes on 8 cores), and the tt figures from `signoff sim` runs of the same netlists. The dummies and the 200 Ohm isolation resistor on the units' bus are in every run. csa_core and mf_unit are simulated from their extracted layouts (capacitance only), so every row on the core and the 40 units is extracted. The bias, the servo, the switches and the decoder are schematic, with estimated wire loads on vgf and pz. The loop benches are the exception: they open the loop in csa_core_open, a copy of the core's schematic, so their rows are schematic with estimated wire loads. The model agreement row compares the real-number model with the transistors, and the decoder's rows come from its Icarus testbench through the model and from its routed layout. Worst means the worst over the corners tt, ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C) and over the parameters of each row.
 
 | Row | Bench | Limit | tt | Worst | Where | Netlist |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The decoder goes through the stock OpenROAD-flow-scripts on ihp-sg13g2 by one sc
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners do not combine (fast transistors at 1.08 V and 85 C and at 1.32 V and -10 C, slow transistors with bcs passives at 1.08 V and -10 C, fast transistors with wcs passives at 1.32 V and 85 C) and writes doc/crossings.md. It is not part of CI, and it takes about 9 minutes on 8 cores. Its last run, on the design as committed with the extracted core, met every locked row there. The worst figures were ENC 437 e- (fast, 1.08 V, 85 C), servo margin 66.2 degrees (fast, 1.32 V, -10 C), pz residual 0.80% and start-up 40.2 us (fast with wcs passives, 1.32 V, 85 C).
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners do not combine (fast transistors at 1.08 V and 85 C and at 1.32 V and -10 C, slow transistors with bcs passives at 1.08 V and -10 C, fast transistors with wcs passives at 1.32 V and 85 C) and writes doc/crossings.md. It is not part of CI. Its last run, on the design as committed with the extracted core, took 44 CPU-minutes (16 minutes on 8 cores beside a whole sign-off run). Every locked row was met there. The worst figures were ENC 437 e- (fast, 1.08 V, 85 C), servo margin 66.2 degrees (fast, 1.32 V, -10 C), pz residual 0.88% and start-up 40.2 us (fast with wcs passives, 1.32 V, 85 C). The shaper and its trim run there too, and 17 of their 36 row results are missed (schematic shaper): at fast, 1.32 V and -10 C the PET pulse peaks at 35.5 ns with 2.71 mV/fC and the longest trim code reaches only 41.6 ns; with slow transistors and bcs passives the PET gain is 2.43 mV/fC and the trimmed peaking 47.0 ns; at fast with wcs passives, 1.32 V and 85 C the CT pulse peaks at 64.2 ns with 5.31 mV/fC, returns to 2.9% at 250 ns and spreads 8.3% over N, and the trimmed peaking is 55.8 ns. The CT spread over N is 9.4% at fast, 1.08 V and 85 C. These stand in signoff/pending.
 
 ## Front end with the shaper
 
@@ -101,39 +101,39 @@ gercap_frontend joins gercap_channel and gercap_shaper. The shaper integrates th
 | mode | gercap_shaper, gercap_frontend | static digital in | 0 or vdd | 0 is PET gain (Cs = 8 pF), 1 is CT gain (Cs = 2 pF, four times PET) |
 | ibias | gercap_shaper | analog in | the channel's ibias net | only gates hang on it; the shaper mirrors its 10 uA |
 
-Every switched unit's pz_switch connects a 1.05 pF dummy from the units' bus to vss while its unit is off, so the bus carries the capacitance of 40 units at every N, and a small NMOS clamps the dummy to vss while its unit is on. 200 Ohm of rppd between the bus and pz isolates the follower from a low-impedance load. sh_int is a single-ended integrator whose NMOS input (1600/1 um, 0.18 mA in weak inversion) sits at pz. Its feedback is a fixed 2 pF and three 2 pF units on node k, which a transmission gate joins to s1 in PET. In CT the gate is open and k is held on vhold, the baseline loop's reference, so a change of mode moves s1 by a few millivolts. sh_baseline sinks the units' DC (0.14 to 3.1 uA) from pz to vss through a nanoamp OTA with its zero in its own load. In CT a quarter of the OTA's tail is steered into a dummy pair, so the loop gain drops by four while the OTA's diodes keep their current and their poles. sh_shape takes s1 through RS (0.92 kOhm) into CIN (2.83 pF), which feeds one multiple-feedback section around M1 (240/0.45 um, 55 uA in weak inversion) with a cascode, a PMOS load and an NMOS follower. The section's feedback resistance (16.2 kOhm) is split, and its feedback capacitor C5 hangs on the tap 45% along it, so the section has a gain of about 2 while s1 sees at least 5 kOhm up to 30 MHz and every capacitor stays at 2 pF or more. RL (1.59 kOhm) into CL (10 pF) is the last pole at so. so rests at M1's Vgs and sees s1 only through capacitors, so its rest does not follow N, the dark current or the mode. Each of CIN, C4, C5 and CL is a fixed 79% part and three binary bits of 7, 14 and 28%.
+Every switched unit's pz_switch connects a 1.05 pF dummy from the units' bus to vss while its unit is off, so the bus carries the capacitance of 40 units at every N, and a small NMOS clamps the dummy to vss while its unit is on. 200 Ohm of rppd between the bus and pz isolates the follower from a low-impedance load. sh_int is a single-ended integrator whose NMOS input (1600/1 um, 0.18 mA in weak inversion) sits at pz. Its feedback is a fixed 2 pF and three 2 pF units on node k, which a transmission gate joins to s1 in PET. In CT the gate is open and k is held on vhold, the baseline loop's reference, so a change of mode moves s1 by a few millivolts. About 800 Ohm of rppd in series with the capacitors moves the zero that Cs and the input's gm put in the right half plane into the left, so s1 no longer steps the wrong way before the loop answers. sh_baseline sinks the units' DC (0.14 to 3.1 uA) from pz to vss through a nanoamp OTA with its zero in its own load. In CT a quarter of the OTA's tail is steered into a dummy pair, so the loop gain drops by four while the OTA's diodes keep their current and their poles. sh_shape takes s1 through RS (0.92 kOhm) into CIN (2.83 pF), which feeds one multiple-feedback section around M1 (240/0.45 um, 55 uA in weak inversion) with a cascode, a PMOS load and an NMOS follower. The section's feedback resistance (16.2 kOhm) is split, and its feedback capacitor C5 hangs on the tap 45% along it, so the section has a gain of about 2 while s1 sees at least 5 kOhm up to 30 MHz and every capacitor stays at 2 pF or more. RL (1.59 kOhm) into CL (10 pF) is the last pole at so. so rests at M1's Vgs and sees s1 only through capacitors, so its rest does not follow N, the dark current or the mode. Each of CIN, C4, C5 and CL is a fixed 79% part and three binary bits of 7, 14 and 28%.
 
 ### Results of the shaper
 
-Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (160 CPU-minutes, 23 minutes on 8 cores), with the extracted csa_core and mf_unit and the schematic of every other cell, estimated wire loads on s1 and so. The rows are the design's own, never locked. Every row that is missed stands in signoff/pending with its best figure.
+Every figure below comes from one `signoff run signoff/gercap.toml` of the design as committed (137 CPU-minutes, 20 minutes on 8 cores), with the extracted csa_core and mf_unit and the schematic of every other cell, estimated wire loads on s1 and so. The rows are the design's own, never locked. Every row that is missed stands in signoff/pending with its best figure.
 
 | Row | Bench | Limit | tt | Worst | Met |
 |---|---|---|---|---|---|
-| Peaking at code 3, PET / CT | shaper | 37.5 to 62.5 ns | 50.6 / 51.7 ns | 65.9 ns at ss_hot CT | no |
-| Peaking with the searched code | trim | 47.5 to 52.5 ns | 50.6 / 49.4 ns (codes 3, 2) | 57.7 ns at ss_hot PET (code 0) | no |
-| Peak over N Q, N = 10 to 40 | shaper | at most 2% | 0.91% PET, 0.38% CT | 10.0% at ff_hot CT | no |
-| Gain at N = 25, PET | shaper | 1.6 to 2.4 mV/fC | 2.28 | 1.93 at ss_hot | yes |
-| Gain at N = 25, CT | shaper | 6.4 to 9.6 mV/fC | 6.76 | 5.51 at ss_hot | tt only |
-| Wrong-sign step before the peak | shaper | at most 1% | 1.8% PET, 0.2% CT | 2.2% at ss_hot PET | CT only |
-| Undershoot | shaper | at most 1% | 0% | 0.51% at ff_hot PET | yes |
-| so 250 ns after the charge | shaper | at most 1% | 0.15% PET, 0.65% CT | 3.5% at ss_hot CT | tt only |
-| INL at so, PET 5 to 100 fC / CT 1 to 20 fC | shaper_inl_pet, shaper_inl_ct | at most 1% | 0.31% / 0.22% (N = 40) | 2.19% at ss_cold PET, 1.77% at ff_hot CT (N = 40) | no |
-| Chain ENC, N = 10 | chain_noise | 370 e- tt, 430 e- | 980 e- PET, 583 e- CT | 1208 e- at ss_hot PET | no |
-| Chain ENC, N = 25 and 40 | chain_noise | 370 e- tt, 430 e- | 508 / 420 e- PET, 395 / 366 e- CT | 610 e- at ss_hot, N = 25 PET | CT at N = 40 only |
-| Shaper's own noise at so, PET | chain_noise | at most 45 uV | 128 uV (sh_shape 120, sh_int 46) | | no |
-| Shaper's share of the noise power, N = 25 / N = 10 | chain_noise | 14% / 10% | 47% / 79% PET | 52% / 82% at ss_hot | no |
+| Peaking at code 3, PET / CT | shaper | 37.5 to 62.5 ns | 45.3 / 50.8 ns | 65.0 ns at ss_hot CT | no |
+| Peaking with the searched code | trim | 47.5 to 52.5 ns | 49.3 / 50.8 ns (codes 5, 3) | 56.4 ns at ss_hot CT (code 0) | PET only |
+| Peak over N Q, N = 10 to 40 | shaper | at most 2% | 0.93% PET, 0.40% CT | 10.0% at ff_hot CT | no |
+| Gain at N = 25, PET | shaper | 1.6 to 2.4 mV/fC | 2.34 | 1.97 at ss_hot | yes |
+| Gain at N = 25, CT | shaper | 6.4 to 9.6 mV/fC | 6.79 | 5.53 at ss_hot | tt only |
+| Wrong-sign step before the peak | shaper | at most 1% | 0.44% PET, 0.10% CT | 0.60% at ff_hot PET | yes |
+| Undershoot | shaper | at most 1% | 0% | 0.88% at ff_hot PET | yes |
+| so 250 ns after the charge | shaper | at most 1% | 0.14% PET, 0.59% CT | 3.2% at ss_hot CT | tt only |
+| INL at so, PET 5 to 100 fC / CT 1 to 20 fC | shaper_inl_pet, shaper_inl_ct | at most 1% | 0.36% / 0.23% (N = 40) | 2.43% at ss_cold PET, 1.76% at ff_hot CT (N = 40) | no |
+| Chain ENC, N = 10 | chain_noise | 370 e- tt, 430 e- | 974 e- PET, 583 e- CT | 1202 e- at ss_hot PET | no |
+| Chain ENC, N = 25 and 40 | chain_noise | 370 e- tt, 430 e- | 509 / 422 e- PET, 395 / 366 e- CT | 609 e- at ss_hot, N = 25 PET | CT at N = 40 only |
+| Shaper's own noise at so, PET | chain_noise | at most 45 uV | 131 uV (sh_shape 118, sh_int 55) | | no |
+| Shaper's share of the noise power, N = 25 / N = 10 | chain_noise | 14% / 10% | 46% / 78% PET | 51% / 82% at ss_hot | no |
 | Rest of so over N, dark current and mode | so_rest | at most 5 mV | 0 mV | 0 mV | yes |
-| Rest of so under mismatch, sigma | so_rest_sample | at most 3 mV | 1.21 mV | | yes |
+| Rest of so under mismatch, sigma | so_rest_sample | at most 3 mV | 1.55 mV | | yes |
 | so back to its rest after a change of mode | mode_change | at most 50 us | | 0.10 us (ss_cold, ff_hot) | yes |
 | pz below out, full scale at N = 40, 60 nA | headroom | at least 120 mV | 154 mV | 146 mV at ss_cold | yes |
-| Lowest s1, same pulses | headroom | at least 150 mV | 349 mV | 304 mV at ss_hot | yes |
-| Loops of the shaper, PET | shaper_loop | at least 60 deg | 64.3 deg | 63.3 deg (sh_shape's amplifier, ss_hot) | yes |
-| Loops of sh_int and the baseline in CT | shaper_loop | at least 60 deg | 72.0 deg | 70.6 deg (baseline loop) | yes |
+| Lowest s1, same pulses | headroom | at least 150 mV | 348 mV | 304 mV at ss_hot | yes |
+| Loops of the shaper, PET | shaper_loop | at least 60 deg | 64.9 deg | 64.4 deg (sh_shape's amplifier, ss_hot) | yes |
+| Loops of sh_int and the baseline in CT | shaper_loop | at least 60 deg | 72.0 deg | 70.6 deg (baseline loop, ss_hot) | yes |
 | Front end / shaper power | frontend_power | 2.2 / 0.45 mW | 2.16 / 0.465 mW | | front end only |
 | Overshoot at out, 50 fC, N = 10 and 40, every pz load | overshoot | at most 5% | 1.7% | 2.3% at ff_hot into 50 Ohm | yes |
-| Gain spread under mismatch (stretch) | shaper_gain | sigma/mean at most 1% | 0.55% | | yes |
+| Gain spread under mismatch (stretch) | shaper_gain | sigma/mean at most 1% | 0.72% | | yes |
 
-sh_int's pole, read from the shaper bench's AC run at N = 10, 25 and 40, is 19.5 ns in PET and 34.5 ns in CT at tt and moves by less than 1 ns with N, because the bus carries 40 units at every N. The CR's input, RS and 2.83 pF of CIN, still loads sh_int's output, whose impedance is about 1.6 kOhm in PET and 5.6 kOhm in CT, so the CT gain is 2.97 times PET's instead of 4 and CT's pole stretches the pulse at the slow corners. The four sizings of that interface and their cost in noise are described in doc/failures.md. The trim codes that the trim search picked are 3 (PET) and 2 (CT) at tt, 0 at ss_cold and ss_hot, 3 (PET) and 4 (CT) at ff_hot. At ss_hot code 0, the shortest, still peaks at 57.7 ns, because the trim scales only sh_shape's capacitors.
+sh_int's pole, read from chain_noise's AC run at N = 10, 25 and 40 (w |v(s1)| down 3 dB from its level at 1 MHz), is 17.3 to 18.1 ns in PET and 33.9 to 34.2 ns in CT at tt and 27 and 47 ns at ss_hot. It moves by less than 1 ns with N, because the bus carries 40 units at every N. The CR's input, RS and 2.83 pF of CIN, still loads sh_int's output, whose impedance is about 1.6 kOhm in PET and 5.6 kOhm in CT, so the CT gain is 2.9 times PET's instead of 4 and CT's pole stretches the pulse at the slow corners. The four sizings of that interface and their cost in noise are described in doc/failures.md. The 800 Ohm in series with each Cs unit took the wrong-sign step from 1.8% to 0.44% at tt in PET and shortened PET's peaking at ss_hot from 65.3 to 59.2 ns, for 3 uV more noise at so. The trim codes that the trim search picked are 5 (PET) and 3 (CT) at tt, 2 and 0 at ss_cold, 0 and 0 at ss_hot, 6 and 5 at ff_hot. In CT at ss_hot code 0, the shortest, still peaks at 56.4 ns, because the trim scales only sh_shape's capacitors.
 
 ## Layout of the core
 
@@ -156,7 +156,7 @@ signoff/gercap.toml simulates every channel row on the extracted csa_core and mf
 
 ## Using it
 
-You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN: every locked row is met, and the shaper's rows that are not met, the CI budget and the parts not built yet (power-down, wake-up, channel_ctrl, the model to so, the shaper's crossing runs) stand in signoff/pending with their best figures. CI prints that list.
+You need ngspice 45 with d_cosim and its Icarus shim, xschem, Magic, KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off tool `signoff`, which runs every bench at every corner and judges the rows. Only a run whose last line is SIGNOFF PASS is signed off. signoff/csa_core.toml ends in SIGNOFF PASS. signoff/gercap.toml ends in SIGNOFF OPEN: every locked row is met, and the shaper's rows that are not met, the CI budget and the shaper's misses at the crossings, a second DC state of the front end and the parts not built yet (power-down, wake-up, channel_ctrl, the model to so) stand in signoff/pending with their best figures. CI prints that list.
 
 Run the channel at the typical corner and print its main figures:
 
@@ -181,7 +181,7 @@ Pass the tests (pytest on the measurement scripts, then `signoff run` on each co
 | tb/ | the decoder's self-checking testbench through the model, the model's testbenches, and the channel's testbench schematic |
 | flow/ | the decoder's OpenROAD configuration, SDC and flow script |
 | benches/ | ngspice testbenches and the shared fixture (APD model, injection, loads, code pins) |
-| scripts/ | ENC estimate, pulse and loop-gain measurements, the model bench and its fit, model records, flow reports, datasheet curves and operating points, decoder builds, crossing runs |
+| scripts/ | ENC estimate, pulse and loop-gain measurements, the copy of a deck with its own operating point as nodesets, the model bench and its fit, model records, flow reports, datasheet curves and operating points, decoder builds, crossing runs |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, model, model records, operating points, design review, design failures, crossing runs and the curves |
 
@@ -208,9 +208,9 @@ CPU time of the runs of each bench at the typical corner, measured with `signoff
 | startup | supply ramp, transient 100 us with the decoder | 2 | 17.4 s |
 | loop_low_load, rise_low_load, inl_low_load, channel_low_load | as above, pz into 50 Ohm | 3, 1, 1, 3 | 2.9, 8.9, 20.2, 31.3 s |
 | model | six block runs (the array at N = 10 and 40), the model in Icarus and the whole channel | 1 | not timed alone |
-| shaper | three transients 1.2 us and three AC runs, N = 10, 25, 40 | 2 (PET, CT) | 98 s |
-| chain_noise | .noise and a 400 ns transient at so | 6 | 42 s |
-| shaper_inl_pet, shaper_inl_ct | five transients from the operating point | 2 and 2 | 61 s, 67 s |
+| shaper | three transients 1.2 us, N = 10, 25, 40 | 2 (PET, CT) | 112 s |
+| chain_noise | operating point, then a 400 ns transient, .noise and sh_int's AC run from its solution | 6 | 27 s |
+| shaper_inl_pet, shaper_inl_ct | operating point, then five transients from its solution | 2 and 2 | 58 s |
 | trim | trim search, two or three front-end transients | 2 | 27 s |
 | headroom | full-scale transient 2 us | 2 | 28 s |
 | so_rest | nine operating points | 1 | 98 s |
@@ -218,8 +218,8 @@ CPU time of the runs of each bench at the typical corner, measured with `signoff
 | mode_change | transient 130 us, mode toggled twice | 1 (ss_cold and ff_hot only) | 68 s |
 | frontend_startup | supply ramp, transient 100 us with the decoder | 2 | 24 s |
 | overshoot | transient from the operating point | 6 | 9 s |
-| shaper_loop | operating point and two AC runs | 20 | 25 s |
+| shaper_loop | operating point, then two AC runs from its solution | 20 | 14 s |
 | logic | Icarus, all 64 codes up and down through the model | 1 | 6.8 s |
 | flow | OpenROAD flow of the decoder and OpenSTA at two corners | 1 | 53 s |
 
-The shaper's figures were timed at tt with `signoff sim` on this machine (8 cores, one ngspice thread a run). A whole `signoff run signoff/gercap.toml` with its five planted faults took 172 CPU-minutes (25 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes. That is over the 120 CPU-minutes budgeted for all of CI, so the budget stands in signoff/pending. shaper_loop (about 33 CPU-minutes), chain_noise (17) and the two linearity benches (17) cost the most. The whole of CI on a clean clone (build, pytest, both configurations) took 182 CPU-minutes and 27 minutes on 8 cores. KLU shortened the front end's operating point from about 8 to 5 s, but it left so_rest, headroom and the trim search on latched operating points in a clean-clone run, so every shaper deck keeps the default solver.
+The shaper's figures were timed at tt with `signoff sim` on this machine (8 cores, one ngspice thread a run), the signoff tool's own netlisting and extraction included. A whole `signoff run signoff/gercap.toml` with its five planted faults took 137 CPU-minutes (20 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes. That is over the 120 CPU-minutes budgeted for all of CI, so the budget stands in signoff/pending. The front end's operating point costs 7 to 9 s of gmin stepping from scratch, so the benches whose analyses share one DC circuit find it once and load a copy of their deck with it as nodesets (scripts/op_reuse.py); the later analyses then converge in a few iterations, and the whole run fell from 161 to 137 CPU-minutes. shaper_loop (about 17 CPU-minutes), shaper (12) and residual (10) cost the most now. KLU shortened the front end's operating point from about 8 to 5 s, but it left so_rest, headroom and the trim search on latched operating points in a clean-clone run, so every shaper deck keeps the default solver.

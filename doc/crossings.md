@@ -3,7 +3,7 @@
 
 Each block's shortest bench was run once, on the netlists that signoff/gercap.toml names, at the crossings of supply, temperature, process and passive corners that the locked corners do not combine. The slow and cold corner is run by CI itself. Mismatch samples were not run here.
 
-Run: `make crossings` on 2026-12-23, one `signoff sim` per bench and crossing with `--samples 0`.
+Run: `make crossings` on 2026-12-24, one `signoff sim` per bench and crossing with `--samples 0`.
 
 | Crossing | Process, passives, supply, temperature |
 |---|---|
@@ -12,61 +12,101 @@ Run: `make crossings` on 2026-12-23, one `signoff sim` per bench and crossing wi
 | ss_bcs_cold | slow transistors, bcs passives, 1.08 V, -10 C |
 | ff_wcs_hot | fast transistors, wcs passives, 1.32 V, 85 C |
 
-Cells simulated from their schematic netlists, as `signoff sim` reported them: csa_bias, dark_servo, pz_switch. Every other cell was simulated from its extracted layout.
+Cells simulated from their schematic netlists, as `signoff sim` reported them: csa_bias, dark_servo, pz_switch; csa_bias, dark_servo, sh_bias, sh_int, sh_baseline and 2 more; sh_bias, sh_int, sh_baseline, sh_shape, csa_bias and 2 more. Every other cell was simulated from its extracted layout.
 
 | Bench | Block | Row | Crossing | Figure | Limit | Verdict | Worst at |
 |---|---|---|---|---|---|---|---|
-| rise | csa_core | rise | ff_low_hot | 6.01436 ns | at most 15 | met | - |
-| rise | csa_core | rise | ff_high_cold | 4.41444 ns | at most 15 | met | - |
-| rise | csa_core | rise | ss_bcs_cold | 5.10065 ns | at most 15 | met | - |
-| rise | csa_core | rise | ff_wcs_hot | 5.74542 ns | at most 15 | met | - |
-| loop | csa_core | phase_margin | ff_low_hot | 91.566 deg | at least 55 | met | cdet=2p npz=10 |
-| loop | csa_core | phase_margin | ff_high_cold | 94.1808 deg | at least 55 | met | cdet=2p npz=40 |
-| loop | csa_core | phase_margin | ss_bcs_cold | 95.1935 deg | at least 55 | met | cdet=2p npz=40 |
-| loop | csa_core | phase_margin | ff_wcs_hot | 97.8801 deg | at least 55 | met | cdet=2p npz=40 |
-| noise | csa_core | enc | ff_low_hot | 436.626 e- | at most 650 | met | - |
-| noise | csa_core | enc_stretch | ff_low_hot | 436.626 e- | at most 450 | met | - |
-| noise | csa_core | enc | ff_high_cold | 350.779 e- | at most 650 | met | - |
-| noise | csa_core | enc_stretch | ff_high_cold | 350.779 e- | at most 450 | met | - |
-| noise | csa_core | enc | ss_bcs_cold | 383.049 e- | at most 650 | met | - |
-| noise | csa_core | enc_stretch | ss_bcs_cold | 383.049 e- | at most 450 | met | - |
-| noise | csa_core | enc | ff_wcs_hot | 407.393 e- | at most 650 | met | - |
-| noise | csa_core | enc_stretch | ff_wcs_hot | 407.393 e- | at most 450 | met | - |
-| inl | csa_core and pz_array | inl | ff_low_hot | 0.138132 % | at most 2 | met | npz=40 |
-| inl | csa_core and pz_array | inl_150 | ff_low_hot | 0.14206 % | at most 2 | met | npz=40 |
-| inl | csa_core and pz_array | inl | ff_high_cold | 0.125052 % | at most 2 | met | npz=10 |
-| inl | csa_core and pz_array | inl_150 | ff_high_cold | 0.26054 % | at most 2 | met | npz=40 |
-| inl | csa_core and pz_array | inl | ss_bcs_cold | 0.657679 % | at most 2 | met | npz=10 |
-| inl | csa_core and pz_array | inl_150 | ss_bcs_cold | 1.12452 % | at most 2 | met | npz=40 |
-| inl | csa_core and pz_array | inl | ff_wcs_hot | 0.255863 % | at most 2 | met | npz=40 |
-| inl | csa_core and pz_array | inl_150 | ff_wcs_hot | 0.267589 % | at most 2 | met | npz=40 |
-| servo | dark_servo | servo_margin | ff_low_hot | 80.6483 deg | at least 55 | met | idark=10n |
-| servo | dark_servo | servo_margin | ff_high_cold | 66.2133 deg | at least 55 | met | idark=10n |
-| servo | dark_servo | servo_margin | ss_bcs_cold | 76.8357 deg | at least 55 | met | idark=10n |
-| servo | dark_servo | servo_margin | ff_wcs_hot | 67.9323 deg | at least 55 | met | idark=10n |
-| servo_n40 | dark_servo | servo_margin_n40 | ff_low_hot | 82.8908 deg | at least 55 | met | idark=10n |
-| servo_n40 | dark_servo | servo_margin_n40 | ff_high_cold | 69.6101 deg | at least 55 | met | idark=10n |
-| servo_n40 | dark_servo | servo_margin_n40 | ss_bcs_cold | 78.6008 deg | at least 55 | met | idark=10n |
-| servo_n40 | dark_servo | servo_margin_n40 | ff_wcs_hot | 70.8068 deg | at least 55 | met | idark=10n |
-| startup | csa_bias and dark_servo | startup | ff_low_hot | 29.6754 us | at most 50 | met | idark=10n |
-| startup | csa_bias and dark_servo | startup | ff_high_cold | 16.6491 us | at most 50 | met | idark=10n |
-| startup | csa_bias and dark_servo | startup | ss_bcs_cold | 23.6211 us | at most 50 | met | idark=10n |
-| startup | csa_bias and dark_servo | startup | ff_wcs_hot | 40.214 us | at most 50 | met | idark=10n |
-| residual | pz_array | pz_residual | ff_low_hot | 0.657259 % | at most 3 | met | idark=60n npz=40 |
-| residual | pz_array | pz_residual | ff_high_cold | 0.497733 % | at most 3 | met | idark=60n npz=40 |
-| residual | pz_array | pz_residual | ss_bcs_cold | 0.686648 % | at most 3 | met | idark=60n npz=40 |
-| residual | pz_array | pz_residual | ff_wcs_hot | 0.798005 % | at most 3 | met | idark=60n npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_low_hot | 0.927556 | at least 0.85, at most 1.1 | met | npz=10 |
-| channel | pz_decoder, pz_switch and the whole channel | function | ff_low_hot | 0.927556 | at least 0.85, at most 1.1 | met | npz=10 |
-| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_low_hot | 0.1123 mV | at most 2 | met | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_high_cold | 1.00753 | at least 0.85, at most 1.1 | met | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function | ff_high_cold | 1.00753 | at least 0.85, at most 1.1 | met | npz=40 |
+| rise | csa_core | rise | ff_low_hot | 5.9572 ns | at most 15 | met | - |
+| rise | csa_core | rise | ff_high_cold | 4.37807 ns | at most 15 | met | - |
+| rise | csa_core | rise | ss_bcs_cold | 5.06096 ns | at most 15 | met | - |
+| rise | csa_core | rise | ff_wcs_hot | 5.69621 ns | at most 15 | met | - |
+| loop | csa_core | phase_margin | ff_low_hot | 77.18 deg | at least 55 | met | cdet=2p npz=10 |
+| loop | csa_core | phase_margin | ff_high_cold | 78.6298 deg | at least 55 | met | cdet=2p npz=10 |
+| loop | csa_core | phase_margin | ss_bcs_cold | 81.5657 deg | at least 55 | met | cdet=2p npz=10 |
+| loop | csa_core | phase_margin | ff_wcs_hot | 80.5834 deg | at least 55 | met | cdet=2p npz=10 |
+| noise | csa_core | enc | ff_low_hot | 436.739 e- | at most 650 | met | - |
+| noise | csa_core | enc_stretch | ff_low_hot | 436.739 e- | at most 450 | met | - |
+| noise | csa_core | enc | ff_high_cold | 350.842 e- | at most 650 | met | - |
+| noise | csa_core | enc_stretch | ff_high_cold | 350.842 e- | at most 450 | met | - |
+| noise | csa_core | enc | ss_bcs_cold | 383.117 e- | at most 650 | met | - |
+| noise | csa_core | enc_stretch | ss_bcs_cold | 383.117 e- | at most 450 | met | - |
+| noise | csa_core | enc | ff_wcs_hot | 407.466 e- | at most 650 | met | - |
+| noise | csa_core | enc_stretch | ff_wcs_hot | 407.466 e- | at most 450 | met | - |
+| inl | csa_core and pz_array | inl | ff_low_hot | 0.165535 % | at most 2 | met | npz=10 |
+| inl | csa_core and pz_array | inl_150 | ff_low_hot | 0.13976 % | at most 2 | met | npz=40 |
+| inl | csa_core and pz_array | inl | ff_high_cold | 0.180594 % | at most 2 | met | npz=40 |
+| inl | csa_core and pz_array | inl_150 | ff_high_cold | 0.250113 % | at most 2 | met | npz=40 |
+| inl | csa_core and pz_array | inl | ss_bcs_cold | 0.749773 % | at most 2 | met | npz=10 |
+| inl | csa_core and pz_array | inl_150 | ss_bcs_cold | 1.10293 % | at most 2 | met | npz=40 |
+| inl | csa_core and pz_array | inl | ff_wcs_hot | 0.287586 % | at most 2 | met | npz=40 |
+| inl | csa_core and pz_array | inl_150 | ff_wcs_hot | 0.288466 % | at most 2 | met | npz=40 |
+| servo | dark_servo | servo_margin | ff_low_hot | 80.6488 deg | at least 55 | met | idark=10n |
+| servo | dark_servo | servo_margin | ff_high_cold | 66.2134 deg | at least 55 | met | idark=10n |
+| servo | dark_servo | servo_margin | ss_bcs_cold | 76.8354 deg | at least 55 | met | idark=10n |
+| servo | dark_servo | servo_margin | ff_wcs_hot | 67.9325 deg | at least 55 | met | idark=10n |
+| servo_n40 | dark_servo | servo_margin_n40 | ff_low_hot | 82.8928 deg | at least 55 | met | idark=10n |
+| servo_n40 | dark_servo | servo_margin_n40 | ff_high_cold | 69.6113 deg | at least 55 | met | idark=10n |
+| servo_n40 | dark_servo | servo_margin_n40 | ss_bcs_cold | 78.6027 deg | at least 55 | met | idark=10n |
+| servo_n40 | dark_servo | servo_margin_n40 | ff_wcs_hot | 70.8078 deg | at least 55 | met | idark=10n |
+| startup | csa_bias and dark_servo | startup | ff_low_hot | 29.6886 us | at most 50 | met | idark=10n |
+| startup | csa_bias and dark_servo | startup_enables | ff_low_hot | 0 | at most 0 | met | idark=10n |
+| startup | csa_bias and dark_servo | startup | ff_high_cold | 16.656 us | at most 50 | met | idark=10n |
+| startup | csa_bias and dark_servo | startup_enables | ff_high_cold | 0 | at most 0 | met | idark=10n |
+| startup | csa_bias and dark_servo | startup | ss_bcs_cold | 23.6298 us | at most 50 | met | idark=10n |
+| startup | csa_bias and dark_servo | startup_enables | ss_bcs_cold | 0 | at most 0 | met | idark=10n |
+| startup | csa_bias and dark_servo | startup | ff_wcs_hot | 40.2219 us | at most 50 | met | idark=10n |
+| startup | csa_bias and dark_servo | startup_enables | ff_wcs_hot | 0 | at most 0 | met | idark=10n |
+| residual | pz_array | pz_residual | ff_low_hot | 0.712553 % | at most 3 | met | idark=60n npz=40 |
+| residual | pz_array | pz_residual | ff_high_cold | 0.546352 % | at most 3 | met | idark=60n npz=40 |
+| residual | pz_array | pz_residual | ss_bcs_cold | 0.751901 % | at most 3 | met | idark=60n npz=40 |
+| residual | pz_array | pz_residual | ff_wcs_hot | 0.881501 % | at most 3 | met | idark=60n npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_low_hot | 0.924125 | at least 0.85, at most 1.1 | met | npz=10 |
+| channel | pz_decoder, pz_switch and the whole channel | function | ff_low_hot | 0.924125 | at least 0.85, at most 1.1 | met | npz=10 |
+| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_low_hot | 0.1129 mV | at most 2 | met | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_high_cold | 1.00724 | at least 0.85, at most 1.1 | met | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function | ff_high_cold | 1.00724 | at least 0.85, at most 1.1 | met | npz=40 |
 | channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_high_cold | 0.0004 mV | at most 2 | met | npz=10 |
-| channel | pz_decoder, pz_switch and the whole channel | function_tt | ss_bcs_cold | 0.996802 | at least 0.85, at most 1.1 | met | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function | ss_bcs_cold | 0.996802 | at least 0.85, at most 1.1 | met | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ss_bcs_cold | 0.022 mV | at most 2 | met | npz=40 |
-| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_wcs_hot | 0.946081 | at least 0.85, at most 1.1 | met | npz=25 |
-| channel | pz_decoder, pz_switch and the whole channel | function | ff_wcs_hot | 0.946081 | at least 0.85, at most 1.1 | met | npz=25 |
+| channel | pz_decoder, pz_switch and the whole channel | function_tt | ss_bcs_cold | 0.99623 | at least 0.85, at most 1.1 | met | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function | ss_bcs_cold | 0.99623 | at least 0.85, at most 1.1 | met | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | channel_settled | ss_bcs_cold | 0.0221 mV | at most 2 | met | npz=40 |
+| channel | pz_decoder, pz_switch and the whole channel | function_tt | ff_wcs_hot | 0.942542 | at least 0.85, at most 1.1 | met | npz=10 |
+| channel | pz_decoder, pz_switch and the whole channel | function | ff_wcs_hot | 0.942542 | at least 0.85, at most 1.1 | met | npz=10 |
 | channel | pz_decoder, pz_switch and the whole channel | channel_settled | ff_wcs_hot | 0.0303 mV | at most 2 | met | npz=40 |
+| shaper | gercap_shaper at trim code 3 | shaper_peaking | ff_low_hot | 48.0327 ns | at least 37.5, at most 62.5 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_flatness | ff_low_hot | 9.37588 % | at most 2 | missed | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_gain_pet | ff_low_hot | 2.0046 mV/fC | at least 1.6, at most 2.4 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_gain_ct | ff_low_hot | 6.15857 mV/fC | at least 6.4, at most 9.6 | missed | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_undershoot | ff_low_hot | 0.774296 % | at most 1 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_return | ff_low_hot | 1.88146 % | at most 1 | missed | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_wrong_sign | ff_low_hot | 0.684997 % | at most 1 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_flatness_stretch | ff_low_hot | 9.37588 % | at most 1 | missed | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_peaking | ff_high_cold | 35.4794 ns | at least 37.5, at most 62.5 | missed | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_flatness | ff_high_cold | 1.06066 % | at most 2 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_gain_pet | ff_high_cold | 2.70652 mV/fC | at least 1.6, at most 2.4 | missed | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_gain_ct | ff_high_cold | 8.01292 mV/fC | at least 6.4, at most 9.6 | met | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_undershoot | ff_high_cold | 0.255181 % | at most 1 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_return | ff_high_cold | 0.703961 % | at most 1 | met | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_wrong_sign | ff_high_cold | 0.382742 % | at most 1 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_flatness_stretch | ff_high_cold | 1.06066 % | at most 1 | missed | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_peaking | ss_bcs_cold | 40.6586 ns | at least 37.5, at most 62.5 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_flatness | ss_bcs_cold | 1.60863 % | at most 2 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_gain_pet | ss_bcs_cold | 2.43011 mV/fC | at least 1.6, at most 2.4 | missed | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_gain_ct | ss_bcs_cold | 6.8499 mV/fC | at least 6.4, at most 9.6 | met | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_undershoot | ss_bcs_cold | 0 % | at most 1 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_return | ss_bcs_cold | 0.621499 % | at most 1 | met | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_wrong_sign | ss_bcs_cold | 0.537509 % | at most 1 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_flatness_stretch | ss_bcs_cold | 1.60863 % | at most 1 | missed | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_peaking | ff_wcs_hot | 64.2138 ns | at least 37.5, at most 62.5 | missed | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_flatness | ff_wcs_hot | 8.29981 % | at most 2 | missed | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_gain_pet | ff_wcs_hot | 1.64854 mV/fC | at least 1.6, at most 2.4 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_gain_ct | ff_wcs_hot | 5.30914 mV/fC | at least 6.4, at most 9.6 | missed | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_undershoot | ff_wcs_hot | 0.551228 % | at most 1 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_return | ff_wcs_hot | 2.92747 % | at most 1 | missed | mode=1 |
+| shaper | gercap_shaper at trim code 3 | shaper_wrong_sign | ff_wcs_hot | 0.351848 % | at most 1 | met | mode=0 |
+| shaper | gercap_shaper at trim code 3 | shaper_flatness_stretch | ff_wcs_hot | 8.29981 % | at most 1 | missed | mode=1 |
+| trim | the trim banks of sh_shape | peaking_trimmed | ff_low_hot | 49.2861 ns | at least 47.5, at most 52.5 | met | mode=1 |
+| trim | the trim banks of sh_shape | peaking_trimmed | ff_high_cold | 41.5861 ns | at least 47.5, at most 52.5 | missed | mode=0 |
+| trim | the trim banks of sh_shape | peaking_trimmed | ss_bcs_cold | 47.0435 ns | at least 47.5, at most 52.5 | missed | mode=0 |
+| trim | the trim banks of sh_shape | peaking_trimmed | ff_wcs_hot | 55.8412 ns | at least 47.5, at most 52.5 | missed | mode=1 |
 
-52 row results, 0 not met.
+92 row results, 17 not met.

@@ -101,28 +101,28 @@ gercap_frontend adds gercap_shaper behind pz: sh_int integrates the pz current o
 
 ![Shaped pulses at so](datasheet_shaped_pulses.png)
 
-The pulses come from `signoff sim signoff/gercap.toml shaper --corner tt --samples 0` (schematic shaper, extracted core). In PET the peak follows N within 0.3% and peaks 51.8 ns after the charge. In CT sh_int's slower pole (73 ns at tt) leaves a long tail and a gain of 3.98 mV/fC at N = 25, below the 6.4 mV/fC asked.
+The pulses come from `signoff sim signoff/gercap.toml shaper --corner tt --samples 0` (schematic shaper, extracted core). At N = 25 and 20 fC, PET gives 2.34 mV/fC and peaks 45.3 ns after the charge, CT 6.79 mV/fC at 50.8 ns, and the peak follows N within 0.93% (PET) and 0.40% (CT). sh_int's pole is 17.6 ns in PET and 34.0 ns in CT at tt (chain_noise's AC run at N = 25); CT's slower pole leaves a longer tail, 0.59% of the peak 250 ns after the charge. Every pulse starts with a wrong-sign step below 0.6% of its peak.
 
 The trim search (bench trim, whole sign-off run) picked these codes for 50 ns at N = 25:
 
-| Corner | PET code, peaking | CT code, peaking | Untrimmed (code 3), PET |
+| Corner | PET code, peaking | CT code, peaking | Untrimmed (code 3), PET / CT |
 |---|---|---|---|
-| tt | 2, 49.5 ns | 2, 49.3 ns | 51.8 ns |
-| ss_cold | 0, 52.4 ns | 0, 51.8 ns | 60.7 ns |
-| ss_hot | 0, 56.8 ns | 0, 54.6 ns | 65.4 ns |
-| ff_hot | 4, 49.7 ns | 5, 50.8 ns | 47.8 ns |
+| tt | 5, 49.3 ns | 3, 50.8 ns | 45.3 / 50.8 ns |
+| ss_cold | 2, 49.5 ns | 0, 50.7 ns | 52.0 / 59.0 ns |
+| ss_hot | 0, 51.7 ns | 0, 56.4 ns | 59.2 / 65.0 ns |
+| ff_hot | 6, 50.7 ns | 5, 50.8 ns | 45.5 / 47.1 ns |
 
-At the slow corners even code 0 stays above 52.5 ns, because the trim scales only sh_shape's capacitors and not sh_int's pole.
+In CT at ss_hot even code 0 stays above 52.5 ns, because the trim scales only sh_shape's capacitors and not sh_int's pole. At the crossings (doc/crossings.md) the longest code reaches only 41.6 ns in PET at fast, 1.32 V and -10 C, and code 0 gives 55.8 ns in CT at fast with wcs passives, 1.32 V and 85 C.
 
 Chain ENC at so (.noise at so integrated from 1 kHz to 10 GHz and divided by the peak for 5 fC, an estimate, APD 3.7 pF with 35 nA), from the whole sign-off run:
 
 | N | PET at tt | CT at tt | Worst over the corners |
 |---|---|---|---|
-| 10 | 855 e- | 633 e- | 1096 e- (ss_hot, PET) |
-| 25 | 475 e- | 434 e- | 584 e- (ss_hot, PET) |
-| 40 | 407 e- | 401 e- | 489 e- (ss_hot, PET) |
+| 10 | 974 e- | 583 e- | 1202 e- (ss_hot, PET) |
+| 25 | 509 e- | 395 e- | 609 e- (ss_hot, PET) |
+| 40 | 422 e- | 366 e- | 496 e- (ss_hot, PET) |
 
-The shaper's own devices give 80 uV rms at so in PET at tt (sh_shape 72 uV, sh_int 34 uV), against the 45 uV budgeted, so the chain stays above the CSA's own 343 e- at every N. The power of the front end is 2.16 mW at tt, of which the shaper takes 0.465 mW.
+The shaper's own devices give 131 uV rms at so in PET at tt (sh_shape 118 uV, sh_int 55 uV), against the 45 uV budgeted, so in PET the chain stays above the CSA's own 384 e- (its CR-RC estimate) at every N. The power of the front end is 2.16 mW at tt, of which the shaper takes 0.465 mW.
 
 ## Operating points
 

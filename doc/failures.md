@@ -181,6 +181,12 @@ The shaper's transient and operating-point decks were moved to the KLU solver, w
 
 Every front-end analysis (each .op, .ac, .noise and transient) starts its own operating point, and at about 2300 Newton iterations of dynamic gmin stepping that costs 7 to 8 s, which is most of the shaper benches' CPU time. Three ways of shortening it were tried on the operating point of the chain_noise deck (N = 25, PET, tt) and then at ss_hot, ss_cold and ff_hot with N = 10, 25 and 40 in both modes. Source stepping in place of gmin stepping (gminsteps=0) took 3.4 s at tt, but at ss_cold in CT with N = 40 it landed on a latched state (so at 26 mV, s1 at 0.53 V, 1.50 instead of 1.58 mA), so it was rejected. Nodesets on all 518 circuit nodes from the settled tt solution converge in 8 iterations at tt, but at the other corners the same nodesets fall back to gmin stepping with no saving, and a table of solutions for every corner, N, mode and dark current was not judged worth its upkeep. Capping the iterations of each gmin step at 20 (itl2) saved about 10% away from tt. The direct Newton iteration diverges on the first step from the default start. None of the three was adopted, and the CI budget stays pending.
 
+## Operating point found once a run
+
+A fourth attempt at the CI budget kept each deck's first operating point for its later analyses. A bench whose analyses share one DC circuit (shaper_loop's two ac runs, chain_noise's pulse and noise run, shaper_inl's five charges) now runs .op, writes the solution with wrnodev, and loads a copy of its own deck with that solution as nodesets (scripts/op_reuse.py). The next analyses converge in 4 to 10 Newton iterations instead of about 2300, and the nodesets are released before a solution is accepted, so each operating point is still the circuit's own. shaper_loop at ss_cold gave the same 20 margins within 0.05 degrees in 13 s a run instead of 28 s. The same runs showed that chain_noise.py spent 19 s a run finding each device's own total among 12000 noise sources by a quadratic search; a set of name prefixes gives the same figures in 0.3 s. sh_int's pole, which the shaper bench read from an ac run after each of its three transients, is now read in chain_noise from the solution that run already has. The whole run went from 161 to 137 CPU-minutes, still over the 120 budgeted.
+
+Nodesets from one N, corner or dark current do not serve another: at ss_cold the solution of CT at N = 10 gave no saving at N = 40, and the tt solution none at ss_cold, so every new DC circuit still starts from scratch. Trying other solvers on the same deck also showed a second DC state of the front end: with spice3 gmin stepping (gminsteps=12) the tt operating point of the shaper deck lands at pz = 9 mV with sh_int's input off, s1 at vdd and 1.55 mA instead of 1.80 mA. The default dynamic gmin stepping did not reach it in any bench of the whole runs, but a wake-up could, so it stands in signoff/pending for the power-down work.
+
 ## Wrong-sign step from sh_int
 
 With the CR's input impedance raised, the pulse at so still started with a wrong-sign step of 1.8% of its peak in PET at tt and 2.2% at ss_hot. s1 itself rose by about 7% of its step for 8 ns, because the pz current reaches s1 through Cs before MI's gm answers: Cs and gm put a zero in the right half plane at gm / Cs, near 100 MHz in PET. A resistor RZ in series with every Cs unit moves that zero into the left half plane once it exceeds 1/gm (about 190 Ohm). With 190, 400 and 800 Ohm the step fell to 1.12, 0.76 and 0.44% at tt in PET (shaper bench, N = 10 to 40), and with 800 Ohm it is 0.59% at ss_hot, where the peaking also fell from 65.3 to 59.2 ns in PET. RZ's own noise reaches s1 with a gain of one, and the shaper's noise at so went from 128 to 131 uV at tt.

@@ -3,7 +3,7 @@
 
 The table gives the operating point of every device in the amplifier stack, the follower, the feedback transistor Mf and the two servo devices that drive vgf. The channel is idle at N = 25 with 35 nA of dark current and 10 uA into ibias. The corners are tt (tt, 1.2 V, 27 C) and ss_cold (ss, 1.08 V, -10 C, res wcs, cap wcs, hbt wcs).
 
-Every figure comes from one run of `signoff sim signoff/gercap.toml op_points --corner tt,ss_cold --schematic` (make op-points) on 2026-12-23. It is an operating-point analysis of the schematic netlists of every cell, csa_core and mf_unit included. The figures are the PSP model's own (ids, vgs, vds, vdss and vth). A PMOS is given by its magnitudes, so its Vgs is the source-gate voltage and its Vds the source-drain voltage. A device is taken as in weak inversion where Vgs is below Vth, and as linear where Vds is below Vdsat.
+Every figure comes from one run of `signoff sim signoff/gercap.toml op_points --corner tt,ss_cold --schematic` (make op-points) on 2026-12-24. It is an operating-point analysis of the schematic netlists of every cell, csa_core and mf_unit included. The figures are the PSP model's own (ids, vgs, vds, vdss and vth). A PMOS is given by its magnitudes, so its Vgs is the source-gate voltage and its Vds the source-drain voltage. A device is taken as in weak inversion where Vgs is below Vth, and as linear where Vds is below Vdsat.
 
 ## Nodes
 
