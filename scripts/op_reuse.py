@@ -11,8 +11,10 @@ circuit's own; only the start of the iteration changes.
     python3 op_reuse.py DECK OP_IC OUT
 
 DECK is the running deck, OP_IC the file that wrnodev wrote. OUT is DECK
-without its control section, with a .nodeset line for every node of OP_IC
-whose name is a netlist node (internal nodes of compact models carry a '#').
+without its control section, with a .nodeset line for every node of OP_IC;
+a name that carries a '#' is left out. If the copy cannot be written or
+loaded, the deck's later analyses solve their operating point from scratch,
+which gives the same figures in more time.
 Any line of OP_IC that is neither a comment nor a .ic line, a deck without
 a .control section or its .end, or an empty operating point is an error.
 """

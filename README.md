@@ -222,4 +222,4 @@ CPU time of the runs of each bench at the typical corner, measured with `signoff
 | logic | Icarus, all 64 codes up and down through the model | 1 | 6.8 s |
 | flow | OpenROAD flow of the decoder and OpenSTA at two corners | 1 | 53 s |
 
-The shaper's figures were timed at tt with `signoff sim` on this machine (8 cores, one ngspice thread a run), the signoff tool's own netlisting and extraction included. A whole `signoff run signoff/gercap.toml` with its five planted faults took 137 CPU-minutes (20 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes. That is over the 120 CPU-minutes budgeted for all of CI, so the budget stands in signoff/pending. The front end's operating point costs 7 to 9 s of gmin stepping from scratch, so the benches whose analyses share one DC circuit find it once and load a copy of their deck with it as nodesets (scripts/op_reuse.py); the later analyses then converge in a few iterations, and the whole run fell from 161 to 137 CPU-minutes. shaper_loop (about 17 CPU-minutes), shaper (12) and residual (10) cost the most now. The whole of CI on a clean clone (build, pytest, both configurations) took 156 CPU-minutes and 23.5 minutes on 8 cores. KLU shortened the front end's operating point from about 8 to 5 s, but it left so_rest, headroom and the trim search on latched operating points in a clean-clone run, so every shaper deck keeps the default solver.
+The shaper's figures were timed at tt with `signoff sim` on this machine (8 cores, one ngspice thread a run), the signoff tool's own netlisting and extraction included. A whole `signoff run signoff/gercap.toml` with its five planted faults took 137 CPU-minutes (20 minutes on 8 cores, measured with /usr/bin/time), and `signoff run signoff/csa_core.toml` 0.8 CPU-minutes. That is over the 120 CPU-minutes budgeted for all of CI, so the budget stands in signoff/pending. The front end's operating point costs 7 to 9 s of gmin stepping from scratch, so the benches whose analyses share one DC circuit find it once and load a copy of their deck with it as nodesets (scripts/op_reuse.py); the later analyses then converge in a few iterations, and the whole run fell from 161 to 137 CPU-minutes. shaper_loop, shaper and residual cost the most now, about 16, 12 and 11 minutes of run time summed over their run folders. The whole of CI on a clean clone (build, pytest, both configurations) took 156 CPU-minutes and 23.5 minutes on 8 cores. KLU shortened the front end's operating point from about 8 to 5 s, but it left so_rest, headroom and the trim search on latched operating points in a clean-clone run, so every shaper deck keeps the default solver.
