@@ -628,3 +628,11 @@ what the whole ``signoff run signoff/gercap.toml`` of the second shaper showed
        200 Ohm of rppd went back between the bus and pz.
      - overshoot at every corner and load, model_agreement at every corner
      - overshoot at most 2.3%; model agreement at most 2.15%
+   * - 52
+     - The datasheet said SIGNOFF PASS with older figures; model agreement
+       and pz charge lacked their N and window.
+     - minor
+     - Latest run's figures, SIGNOFF OPEN, N = 10, the 1 us window and the
+       slow tail.
+     - none, documents only
+     - corrected

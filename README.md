@@ -24,7 +24,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating 
 | ibias | current in | 10 uA into the pin | reference current |
 | n[5:0] | static digital in | 10 to 40 | number of pole-zero units, other codes are clamped |
 
-The units run saturated, so the pz level does not matter as long as it stays below about 0.2 V. N trims the delivered charge at any allowed load. Because every off unit puts a dummy on the units' bus, pz sees the capacitance of 40 units at every N, so N trims the shaped peak only when the load's pole (about 40 RL Cf) is well below the shaping time. A shaper that should see the gain change with N must present a low-impedance input (50 Ohm gives about 2 ns). Into 2 kOhm the pz pulse has a pole of about 96 ns at every N, and the 50 fC pz peak at N = 10 falls to about 9 mV in the model bench's runs at tt.
+The units run saturated, so the pz level does not matter as long as it stays below about 0.2 V. N trims the delivered charge at any allowed load, which is close to N Q in the 1 us after the charge. A slow tail follows, so the charge delivered keeps growing after the first microsecond, and the whole pulse carries more than N Q. Because every off unit puts a dummy on the units' bus, pz sees the capacitance of 40 units at every N, so N trims the shaped peak only when the load's pole (about 40 RL Cf) is well below the shaping time. A shaper that should see the gain change with N must present a low-impedance input (50 Ohm gives about 2 ns). Into 2 kOhm the pz pulse has a pole of about 96 ns at every N, and the 50 fC pz peak at N = 10 falls to about 9 mV in the model bench's runs at tt.
 
 ## Results
 
@@ -40,10 +40,10 @@ Every worst-case figure below comes from one `signoff run signoff/gercap.toml` o
 | pz residual at 1 us, 10 to 60 nA | residual | at most 3% | 0.66% | 0.89% | ss_cold, 60 nA, N = 40 | extracted core |
 | pz residual, 20 mismatch samples | residual | at most 3% | 0.80% | 0.80% | tt, 60 nA, N = 40 | extracted core |
 | Power with ibias | power | at most 2.2 mW | 1.70 mW | | | extracted core |
-| Charge over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.937 | ff_hot, N = 10 | extracted core |
+| Charge over N Q in the 1 us after the charge, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.937 | ff_hot, N = 10 | extracted core |
 | Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg | tt, 10 nA | extracted core |
 | Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us | ss_hot, 10 nA | extracted core |
-| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.4% | 2.15% | ff_hot | model and extracted core |
+| Model pz peak against the transistors, 50 fC at N = 10 | model | at most 5% | 1.4% | 2.15% | ff_hot | model and extracted core |
 | Decoder testbench through the model: failures, unknown outputs | logic | 0 | 0, 0 | | | RTL and model |
 | Decoder setup and hold slack, 5% derate | flow | at least 0 ns | 4.55 ns, 4.20 ns | | slow, fast | routed decoder |
 | Decoder routing violations | flow | 0 | 0 | | | routed decoder |
@@ -53,7 +53,7 @@ Every worst-case figure below comes from one `signoff run signoff/gercap.toml` o
 | Shaped peak over N Q, pz into 50 Ohm | channel_low_load | 0.85 to 1.1 | 0.91 | 0.877 | ss_cold, N = 10 | extracted core |
 | Servo phase margin, N = 40 | servo_n40 | at least 55 deg | 73 deg | 73 deg | tt, 10 nA | extracted core |
 | Spread of out before the channel's pulse | channel, channel_low_load | at most 2 mV | 0.009 mV | 0.36 mV | ss_hot, N = 40 | extracted core |
-| Charge over N Q, 20 mismatch samples | gain | 0.85 to 1.1 | 0.955 to 1.016 | | tt, N = 10 and 40 | extracted core |
+| Charge over N Q in the 1 us after the charge, 20 mismatch samples | gain | 0.85 to 1.1 | 0.955 to 1.016 | | tt, N = 10 and 40 | extracted core |
 | Mf's drop held by the servo, 20 mismatch samples | servo | 30 to 60 mV | 35.5 to 53.7 mV | | tt, 10 and 60 nA | extracted core |
 
 The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and divided by the peak of the shaped response to a unit charge, which is taken from the complex transimpedance. That peak reads 3% below the charge gain at the shaper's centre frequency, which the first estimate used, and it put ss_hot at 454 e-, over the 450 e- stretch row. M2 now runs at half its former current density (140/1 um) with 150 Ohm of rppd in its source, and its bias diode MP2 has 10.5 kOhm in its own. The degeneration lowers M2's noise current and brought ss_hot to 442 e- on the extracted core.
@@ -189,7 +189,7 @@ MOS junction areas and perimeters are left to the PDK's model, which computes th
 
 ## Testbenches
 
-Every bench feeds the channel from a 10 uA ibias drawn from vdd. The APD is 3.7 pF with its dark current and full shot noise (2qI, forced through a diode so that it does not move with temperature) beside 1.6 pF of bump, pad and wire capacitance. Charge is injected as a negative step through 1 pF from a 50 Ohm source with 1 ns edges. pz is loaded by 2 kOhm of rppd to vss, and every pz figure is taken above its pre-pulse baseline. Each bench prints the dark current it used. The decoder runs through d_cosim only in transient benches that start from a supply ramp (channel, channel_low_load and startup), because d_cosim does not act at the operating point. The channel benches inject 40 us after the ramp and print out's spread over the 10 us before the pulse. Operating-point, AC and noise benches, and the transient benches that run from their operating point, set the enables from N directly. They start from nodesets of the bias's own solution and stop with an error when the supply current at the operating point lies outside 0.8 to 2.5 mA (1.41 mA at tt, 1.26 to 1.56 mA at the corners), so a non-physical operating point gives no figure instead of a wrong one.
+Every bench feeds the channel from a 10 uA ibias drawn from vdd. The APD is 3.7 pF with its dark current and full shot noise (2qI, forced through a diode so that it does not move with temperature) beside 1.6 pF of bump, pad and wire capacitance. Charge is injected as a negative step through 1 pF from a 50 Ohm source with 1 ns edges. pz is loaded by 2 kOhm of rppd to vss, and every pz figure is taken above its pre-pulse baseline. Each bench prints the dark current it used. The decoder runs through d_cosim only in transient benches that start from a supply ramp (channel, channel_low_load and startup), because d_cosim does not act at the operating point. The channel benches inject 40 us after the ramp, count the charge at pz in the 1 us after the charge and print out's spread over the 10 us before the pulse. Operating-point, AC and noise benches, and the transient benches that run from their operating point, set the enables from N directly. They start from nodesets of the bias's own solution and stop with an error when the supply current at the operating point lies outside 0.8 to 2.5 mA (1.41 mA at tt, 1.26 to 1.56 mA at the corners), so a non-physical operating point gives no figure instead of a wrong one.
 
 CPU time of the runs of each bench at the typical corner, measured with `signoff sim ... --corner tt --samples 0` on this machine with one ngspice thread a run, including the extraction of the core and the Python measurement:
 

@@ -11,7 +11,7 @@ GERCAP is one charge-sensitive preamplifier channel for avalanche-photodiode (AP
  dark_servo: out - vref → vgf, tail from a replica of Mf     csa_bias: vcas, vbp2, vbp3, vbn6, vref ◄── ibias
 ```
 
-A negative charge at in makes out rise by about 0.9 mV/fC. Mf returns the charge in about 1 us at 35 nA of dark current. Each pole-zero unit carries the same current as Mf, so the current into pz is N times the feedback current without the slow tail, and its charge is N times the input charge.
+A negative charge at in makes out rise by about 0.9 mV/fC. Mf returns the charge in about 1 us at 35 nA of dark current. Each pole-zero unit carries the same current as Mf, so the current into pz is N times the feedback current, and the charge it delivers in the 1 us after the charge is close to N times the input charge. A slow tail follows, so the charge delivered keeps growing after the first microsecond, and the whole pulse carries more than N Q.
 
 ## Ports
 
@@ -39,27 +39,27 @@ cells/gercap_channel.sym is the channel's xschem symbol. It netlists to the SPIC
 
 ## Results
 
-Every figure in the table comes from one `signoff run signoff/gercap.toml` of the design as committed, which ends in SIGNOFF PASS, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. csa_core and mf_unit are simulated from their extracted layouts (capacitance only). The bias, servo, switches and decoder are schematic with estimated wire loads, and the loop benches use a schematic copy of the core with its loop opened. Worst is the worst over the corners and the parameters of the row.
+Every figure in the table is the README's figure of the latest whole run: the worst figures come from one `signoff run signoff/gercap.toml` of the design as committed and the tt figures from `signoff sim` runs of the same netlists. That run ends in SIGNOFF OPEN: every locked row of the channel is met there, and the items of signoff/pending stay open. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. csa_core and mf_unit are simulated from their extracted layouts (capacitance only). The bias, servo, switches and decoder are schematic with estimated wire loads, and the loop benches use a schematic copy of the core with its loop opened. Worst is the worst over the corners and the parameters of the row.
 
 | Figure | Bench | Limit | tt | Worst | Netlist |
 |---|---|---|---|---|---|
 | ENC estimate, CR-RC 50 ns | noise | at most 650 e- (stretch 450) | 384 e- | 442 e- at ss_hot | extracted core |
-| INL of the pz peak, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.05% | 0.49% at ss_cold | extracted core |
-| INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.11% | 0.75% at ss_cold | extracted core |
-| Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.4 ns | 6.9 ns at ss_hot | extracted core |
-| CSA loop phase margin, 2 to 8 pF, N = 10 and 40 | loop | at least 55 deg | 95 deg | 92 deg at ff_hot | schematic |
-| pz residual 1 us after 50 fC, 10 to 60 nA | residual | at most 3% | 0.60% | 0.79% at ss_cold | extracted core |
-| pz residual, 20 mismatch samples | residual | at most 3% | 0.73% | | extracted core |
+| INL of the pz peak, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.11% | 0.54% at ss_cold, N = 10 | extracted core |
+| INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.11% | 0.75% at ss_cold, N = 40 | extracted core |
+| Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.4 ns | 6.8 ns at ss_hot | extracted core |
+| CSA loop phase margin, 2 to 8 pF, N = 10 and 40 | loop | at least 55 deg | 79 deg | 76.7 deg at ff_hot, 2 pF, N = 10 | schematic |
+| pz residual 1 us after 50 fC, 10 to 60 nA | residual | at most 3% | 0.66% | 0.89% at ss_cold, 60 nA, N = 40 | extracted core |
+| pz residual, 20 mismatch samples | residual | at most 3% | 0.80% at 60 nA, N = 40 | | extracted core |
 | Power with ibias | power | at most 2.2 mW | 1.70 mW | | extracted core |
-| Charge at pz over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.94 at ff_hot | extracted core |
-| Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg | extracted core |
-| Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us at ss_hot | extracted core |
-| Model pz peak against the transistors, 50 fC | model | at most 5% | 1.5% | 1.5% at tt (0.27% at ss_hot) | model and extracted core |
+| Charge at pz in the 1 us after the charge over N Q, with the decoder | channel | 0.85 to 1.1 | 0.98 to 0.99 | 0.937 at ff_hot, N = 10 | extracted core |
+| Servo phase margin, N = 10, 10 and 60 nA | servo | at least 55 deg | 70 deg | 70 deg at tt, 10 nA | extracted core |
+| Start-up to within 2 mV | startup | at most 50 us | 23 us | 35.7 us at ss_hot, 10 nA | extracted core |
+| Model pz peak against the transistors, 50 fC at N = 10 | model | at most 5% | 1.4% | 2.15% at ff_hot | model and extracted core |
 | Decoder testbench failures, unknown outputs after power-up | logic | 0 | 0, 0 | | model and RTL |
 | Decoder setup and hold slack, slow and fast with 5% derate | flow | at least 0 ns | 4.55 ns, 4.20 ns | | routed decoder |
 | Decoder routing violations | flow | 0 | 0 | | routed decoder |
-| Charge over N Q, 20 mismatch samples | gain | 0.85 to 1.1 | 0.957 to 1.017 | | extracted core |
-| Mf's drop held by the servo, 20 mismatch samples | servo | 30 to 60 mV | 35.5 to 53.7 mV | | extracted core |
+| Charge over N Q in the 1 us after the charge, 20 mismatch samples | gain | 0.85 to 1.1 | 0.955 to 1.016 at N = 10 and 40 | | extracted core |
+| Mf's drop held by the servo, 20 mismatch samples | servo | 30 to 60 mV | 35.5 to 53.7 mV at 10 and 60 nA | | extracted core |
 
 The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper with 50 ns peaking in Python and divided by the shaped peak of a unit charge. The rows for pz into 50 Ohm (loop, rise, INL and shaped gain) are in the README with the crossing runs and the change-of-N recovery.
 
@@ -158,4 +158,4 @@ The topology is the modified telescopic cascode of *Design of a low-noise charge
 
 ## Model
 
-doc/model.md gives the real-number model's equations and the block runs that its parameters come from. The model agrees with the whole channel within 0.3 to 1.5% on the 50 fC pz peak at the four corners (model bench, extracted core).
+doc/model.md gives the real-number model's equations and the block runs that its parameters come from. The model agrees with the whole channel on the 50 fC pz peak at N = 10 within 1.4% at tt and 2.15% at worst (ff_hot) over the four corners (model bench, extracted core). The model bench compares no other N.
