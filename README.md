@@ -34,7 +34,7 @@ Every worst-case figure below comes from one `signoff run signoff/gercap.toml` o
 |---|---|---|---|---|---|---|
 | ENC estimate, CR-RC 50 ns | noise | at most 650 e- (stretch 450) | 384 e- | 442 e- | ss_hot | extracted core |
 | INL, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.11% | 0.54% | ss_cold, N = 10 | extracted core |
-| INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.11% | 0.75% | ss_cold, N = 40 | extracted core |
+| INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.15% | 0.73% | ss_cold, N = 10 | extracted core |
 | Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.4 ns | 6.8 ns | ss_hot | extracted core |
 | Loop phase margin, 2 to 8 pF | loop | at least 55 deg | 79 deg | 76.7 deg | ff_hot, 2 pF, N = 10 | schematic |
 | pz residual at 1 us, 10 to 60 nA | residual | at most 3% | 0.66% | 0.89% | ss_cold, 60 nA, N = 40 | extracted core |
@@ -58,7 +58,7 @@ Every worst-case figure below comes from one `signoff run signoff/gercap.toml` o
 
 The ENC is an estimate from `.noise` at out, weighted by a CR-RC shaper in Python and divided by the peak of the shaped response to a unit charge, which is taken from the complex transimpedance. That peak reads 3% below the charge gain at the shaper's centre frequency, which the first estimate used, and it put ss_hot at 454 e-, over the 450 e- stretch row. M2 now runs at half its former current density (140/1 um) with 150 Ohm of rppd in its source, and its bias diode MP2 has 10.5 kOhm in its own. The degeneration lowers M2's noise current and brought ss_hot to 442 e- on the extracted core.
 
-The pixel-to-pixel gain under mismatch (charge delivered over N Q, 20 fixed-seed samples at tt) spreads with a standard deviation of 1.3% at N = 10 and 1.2% at N = 40, from 0.957 to 1.017. Mf's drop spreads with a standard deviation of 4.8 mV around 42 mV at 10 nA and 44 mV at 60 nA, from 35.5 to 53.7 mV, mostly from the offsets of the servo pair and of the vref replica.
+The pixel-to-pixel gain under mismatch (charge delivered in the 1 us after the charge over N Q, 20 fixed-seed samples at tt) spreads with a standard deviation of 1.3% at N = 10 and 1.2% at N = 40, from 0.955 to 1.016. Mf's drop spreads with a standard deviation of 4.8 mV around 42 mV at 10 nA and 44 mV at 60 nA, from 35.5 to 53.7 mV, mostly from the offsets of the servo pair and of the vref replica.
 
 ### Servo and start-up
 

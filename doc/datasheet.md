@@ -39,13 +39,13 @@ cells/gercap_channel.sym is the channel's xschem symbol. It netlists to the SPIC
 
 ## Results
 
-Every figure in the table is the README's figure of the latest whole run: the worst figures come from one `signoff run signoff/gercap.toml` of the design as committed and the tt figures from `signoff sim` runs of the same netlists. That run ends in SIGNOFF OPEN: every locked row of the channel is met there, and the items of signoff/pending stay open. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. csa_core and mf_unit are simulated from their extracted layouts (capacitance only). The bias, servo, switches and decoder are schematic with estimated wire loads, and the loop benches use a schematic copy of the core with its loop opened. Worst is the worst over the corners and the parameters of the row.
+Every figure in the table comes from one `signoff run signoff/gercap.toml` of the design as committed, the latest whole run, whose figures the README's table also gives. That run ends in SIGNOFF OPEN: every locked row of the channel is met there, and the items of signoff/pending stay open. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. csa_core and mf_unit are simulated from their extracted layouts (capacitance only). The bias, servo, switches and decoder are schematic with estimated wire loads, and the loop benches use a schematic copy of the core with its loop opened. Worst is the worst over the corners and the parameters of the row.
 
 | Figure | Bench | Limit | tt | Worst | Netlist |
 |---|---|---|---|---|---|
 | ENC estimate, CR-RC 50 ns | noise | at most 650 e- (stretch 450) | 384 e- | 442 e- at ss_hot | extracted core |
 | INL of the pz peak, 5 to 100 fC, N = 10 and 40 | inl | at most 2% | 0.11% | 0.54% at ss_cold, N = 10 | extracted core |
-| INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.11% | 0.75% at ss_cold, N = 40 | extracted core |
+| INL, 5 to 150 fC (stretch) | inl | at most 2% | 0.15% | 0.73% at ss_cold, N = 10 | extracted core |
 | Rise 10 to 90% at out, 50 fC | rise | at most 15 ns | 5.4 ns | 6.8 ns at ss_hot | extracted core |
 | CSA loop phase margin, 2 to 8 pF, N = 10 and 40 | loop | at least 55 deg | 79 deg | 76.7 deg at ff_hot, 2 pF, N = 10 | schematic |
 | pz residual 1 us after 50 fC, 10 to 60 nA | residual | at most 3% | 0.66% | 0.89% at ss_cold, 60 nA, N = 40 | extracted core |
@@ -158,4 +158,4 @@ The topology is the modified telescopic cascode of *Design of a low-noise charge
 
 ## Model
 
-doc/model.md gives the real-number model's equations and the block runs that its parameters come from. The model agrees with the whole channel on the 50 fC pz peak at N = 10 within 1.4% at tt and 2.15% at worst (ff_hot) over the four corners (model bench, extracted core). The model bench compares no other N.
+doc/model.md gives the real-number model's equations and the block runs that its parameters come from. In the model bench (extracted core) the model's 50 fC pz peak at N = 10 is within 0.89 to 2.15% of the whole channel's at the four corners, 1.4% at tt and 2.15% at ff_hot. The model bench compares no other N.
