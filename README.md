@@ -24,7 +24,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating 
 | ibias | current in | 10 uA into the pin | reference current |
 | n[5:0] | static digital in | 10 to 40 | number of pole-zero units, other codes are clamped |
 
-The units run saturated, so the pz level does not matter as long as it stays below about 0.2 V. N trims the delivered charge at any allowed load, which is close to N Q in the 1 us after the charge. A slow tail follows, so the charge delivered keeps growing after the first microsecond, and the whole pulse carries more than N Q. Because every off unit puts a dummy on the units' bus, pz sees the capacitance of 40 units at every N, so N trims the shaped peak only when the load's pole (about 40 RL Cf) is well below the shaping time. A shaper that should see the gain change with N must present a low-impedance input (50 Ohm gives about 2 ns). Into 2 kOhm the pz pulse has a pole of about 96 ns at every N, and the 50 fC pz peak at N = 10 falls to about 9 mV in the model bench's runs at tt.
+The units run saturated, so the pz level does not matter as long as it stays below about 0.2 V. N trims the delivered charge at any allowed load, and in the 1 us after the charge that charge is close to N Q. A slow tail follows, so the charge delivered keeps growing after the first microsecond, and the whole pulse carries more than N Q. Because every off unit puts a dummy on the units' bus, pz sees the capacitance of 40 units at every N, so N trims the shaped peak only when the load's pole (about 40 RL Cf) is well below the shaping time. A shaper that should see the gain change with N must present a low-impedance input (50 Ohm gives about 2 ns). Into 2 kOhm the pz pulse has a pole of about 96 ns at every N, and the 50 fC pz peak at N = 10 falls to about 9 mV in the model bench's runs at tt.
 
 ## Results
 
